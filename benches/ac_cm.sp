@@ -4,7 +4,7 @@
 * ==============================================================================
 .include spice/opamp_rrio.spice
 
-* supply and fixture
+* supply and load
 vdd   vdda  0     {vdd}
 vmid  mid   0     {vdd/2}
 vcm   cm    0     {vdd/2}
@@ -13,18 +13,24 @@ xdut  vdda  0 inp inn out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 
-* output held at VDDA/2 by a shift of (Vcm - VDDA/2) in the feedback path
-vsh   fb    out   0
-lbrk  fb    nf    1k
+* output held at VDDA/2 by a shift of (Vcm - VDDA/2) in the feedback path,
+* loop broken for AC at the inverting input
+esh   fb    out   cm    mid   1
+lbrk  fb    nf    1g
 cinj  nf    ac    1
 vac   ac    0     dc 0 ac 1
 rsn   nf    inn   1k
+
+* The shifted loop has a second, railed solution with the inputs beyond a
+* rail, so the operating point is started at the intended one.
+.nodeset v(out)={vdd/2}
 
 .control
 set num_threads=1
 let vsup = @vdd[dc]
 let npts = 2*ceil(vsup/0.04)
 let step = vsup/npts
+let cm_v = vector(npts+1)*step
 let ugf_v = vector(npts+1)
 let pm_v = vector(npts+1)
 let gain_v = vector(npts+1)
@@ -32,9 +38,8 @@ let out_v = vector(npts+1)
 let k = 0
 while k <= npts
   let vc = k*step
-  let vs = vc - vsup/2
   alter vcm dc = $&vc
-  alter vsh dc = $&vs
+
   op
   let out_v[k] = v(out)
   ac dec 20 1 1g
@@ -52,6 +57,9 @@ while k <= npts
   let k = k + 1
 end
 
+* per-point record for the run log
+print cm_v ugf_v pm_v gain_v out_v
+
 * figures
 let ugf_mid = ugf_v[npts/2]
 let ugf_dev = 100*vecmax(abs(ugf_v/ugf_mid - 1))
@@ -60,8 +68,8 @@ let pm_min = vecmin(pm_v)
 let gain_min = vecmin(gain_v)
 let out_dev = 1000*vecmax(abs(out_v - vsup/2))
 let lowest = vecmin(ugf_v)
-echo "out_dev_mv = $&out_dev"
 let ugf_mid_mhz = ugf_mid/1e6
+echo "out_dev_mv = $&out_dev"
 echo "ugf_mid_mhz = $&ugf_mid_mhz"
 if out_dev > 50
   echo "ERROR: output left VDDA/2 by more than 50 mV, no figures"

@@ -1,6 +1,6 @@
 * no_latch: input-stage tail currents after a supply ramp
 * ==============================================================================
-* no_latch.sp: tail currents against their design value, inputs at VDDA/2
+* no_latch.sp: tail and switch currents after a ramp, inputs at VDDA/2
 * ==============================================================================
 .include spice/opamp_rrio.spice
 
@@ -24,24 +24,35 @@ save out
 + @m.xdut.xin.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1u 1.2m 0 2u uic
 
-* the design value with the inputs at VDDA/2 is one I_T in each tail
+* A tail may legitimately carry 4 I_T, when the opposite pair is switched
+* off. The switch currents show the latch directly, because the design never
+* lets both switches conduct at once.
 let base_n = @m.xdut.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
 let base_p = abs(@m.xdut.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id])
-let tail_n = base_n + @m.xdut.xin.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
-let tail_p = base_p + abs(@m.xdut.xin.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id])
-let ratio_n = tail_n/(base_n + 1e-12)
-let ratio_p = tail_p/(base_p + 1e-12)
-meas tran end_n find ratio_n at=1.2m
+let boost_n = @m.xdut.xin.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
+let boost_p = abs(@m.xdut.xin.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ratio = (base_n + boost_n)/(4*base_n + 1e-12)
+let ratio_p = (base_p + boost_p)/(4*base_p + 1e-12)
+let overlap = boost_n/(3*base_n + 1e-12)
+let overlap_p = boost_p/(3*base_p + 1e-12)
+meas tran end_n find ratio at=1.2m
 meas tran end_p find ratio_p at=1.2m
+meas tran swp find overlap at=1.2m
+meas tran swn find overlap_p at=1.2m
 meas tran base_end find base_n at=1.2m
 let worst = end_n
 if end_p > end_n
   let worst = end_p
 end
+let both = swp
+if swn < swp
+  let both = swn
+end
 let base_ua = 1e6*base_end
 echo "tail_base_ua = $&base_ua"
 if base_end > 1e-6
   echo "tail_ratio = $&worst"
+  echo "switch_overlap = $&both"
 else
   echo "ERROR: the NMOS tail carries no current after the ramp"
 end

@@ -24,6 +24,11 @@ clb   outb  0     10p
 
 .control
 set num_threads=1
+
+* The default gmin of 1e-12 S across every junction is leakage enough to start
+* a beta multiplier with no start-up device at all, so it is lowered towards
+* the junction leakage of the kit.
+option gmin=1e-15
 save srclo srchi outa outb xa.xbias.ns xb.xbias.ns
 tran 1u 1.2m 0 2u uic
 meas tran ea find v(outa) at=1.2m

@@ -73,17 +73,17 @@ xmi   refp  dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=
 * ------------------------------------------------------------------------------
 * Summing circuit
 * ------------------------------------------------------------------------------
-xmfa  fna   gf    sfa   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=28  l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ 35 uA = 2 I_T + 15 uA
-xmfb  fnb   gf    sfb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=28  l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xmfa  fna   gf    sfa   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 30 uA = 2 I_T + 10 uA
+xmfb  fnb   gf    sfb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrfa  sfa   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=9    $ 0.12 V of degeneration, halves the fold mismatch
 xrfb  sfb   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=9 
 xmpf  gf    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA fold reference
-xmnf  gf    gf    sgf   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/3.5 of a fold source
-xrnf  sgf   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=32   $ 3.5 times the fold degeneration
+xmnf  gf    gf    sgf   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/3 of a fold source
+xrnf  sgf   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=27   $ 3 times the fold degeneration
 xmca  a     vcn   fna   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=12  l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcb  x     vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=12  l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmta  fpa   a     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 10 to 55 uA over the common mode, L = 4 for offset and output resistance
-xmtb  fpb   a     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmta  fpa   a     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 10 to 50 uA over the common mode at tt, 0.2 V Vdsat
+xmtb  fpb   a     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58
 xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58
 
@@ -95,7 +95,7 @@ xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=1 ad=0.49 as=
 xmvn3 nvb   vcn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 1/7 of a fold source density, triode
 xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 5 uA
 xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ cascode replica at 50 uA density
-xmvp3 pvb   vcp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ 1/8 of the top density at 50 uA, triode
+xmvp3 pvb   vcp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ 1/8 of the top density, triode
 
 * ------------------------------------------------------------------------------
 * Trim references, 1/8 replicas of each pair's current

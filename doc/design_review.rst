@@ -1,0 +1,83 @@
+========================================
+BOARAIL opamp_rrio: design review record
+========================================
+
+1. Findings
+===========
+
+The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The square-law 1:3 handover peak is +15.5 % in gm, and moderate inversion with the ``sf`` mobility skew raises it towards +23 %, beyond the +/-20 % UGF limit.
+     - Serious
+     - Input pairs at L = 2 um with split source degeneration (about 3 kOhm a side), NMOS pair in an isolated p-well with its body at the common source, peak budgeted as the main term.
+     - ``ugf_flatness`` at five corners with the common mode in steps under 20 mV. The extracted-core row is pending until the core is drawn.
+   * - R2
+     - A follower at 0 V or VDDA rails its output into 50 kOhm to VDDA/2, so every small-signal row would read a railed stage.
+     - Serious
+     - One fixture for ``ac_cm``, ``idd`` and ``trim``: a source of (V_CM - VDDA/2) in the feedback path holds the output at VDDA/2, and the loop is broken for AC with 1 kH and 1 F.
+     - Each of those benches prints ``out_dev_mv`` and withholds its figures when the output strays by more than 50 mV.
+   * - R3
+     - At ``ss``, -40 C, 3.0 V both current switches conduct, the loop through the two 1:3 mirrors has a gain up to 9, and the tail currents latch.
+     - Serious
+     - Switch references from rail-referred replicas of the switches, the supply guard on the PMOS-switch gate, and a cross inhibit that lifts the PMOS-switch gate whenever the NMOS switch conducts (design notes, section 2).
+     - Project row ``no_latch`` at every corner, and ``ugf_flatness`` at ``ss_cold``.
+   * - R4
+     - A dead bias gives a follower error of 0 mV when the input sits at VDDA/2.
+     - Serious
+     - The start-up bench ramps followers at VDDA/4 and 3 VDDA/4 and prints the bias-resistor voltage.
+     - ``startup`` at every corner, and the planted fault ``no_startup``, which fails it at ``ss_cold``.
+   * - R5
+     - The phase-margin budget did not close at ``ff_hot`` with Rz = 1/gm2.
+     - Serious
+     - Rz of about 3.9 kOhm in ``res_high_po`` (left-half-plane zero), gm2 about 1.1 mS, folding and mirror poles above 5 UGF.
+     - ``phase_margin`` at five corners. The crossings run is pending.
+   * - R6
+     - A configuration of kind models has no DRC, LVS or extraction.
+     - Serious
+     - The drawn input stage gets its own configuration of kind analog.
+     - Pending: the core is not drawn yet.
+   * - R7
+     - The trim span was one step short on the positive side.
+     - Minor
+     - 0.65 mV nominal steps, span -10.4 mV to +9.75 mV.
+     - The trim bench prints both nominal steps, and the trim routine's tests cover the span edges.
+   * - R8
+     - 3.6 MHz less 17 % misses the 3 MHz limit.
+     - Minor
+     - About 5.5 MHz at tt mid-supply.
+     - ``ugf_min`` at five corners.
+   * - R9
+     - The supply-current budget left out branches and the load current at a rail.
+     - Minor
+     - Quiescent current taken with the output held at VDDA/2, worst of three common modes.
+     - ``supply_current``.
+   * - R10
+     - The skewed corners are the reverse of their labels in this kit.
+     - Minor
+     - Corners are named by their effect, the gm/ID script notes the skew.
+     - The crossings run, which is pending.
+   * - R11
+     - Several model loads per mismatch sample could exceed the CI time.
+     - Minor
+     - One ngspice session per sample, codes through ``shell`` and ``source``, operating points and one DC sweep only.
+     - CI run time, recorded in the README.
+   * - S1
+     - At 3.0 V and 125 C the switch centres are closer than the overlap rule at fast process, and a guard that acts at 3.0 V halves the UGF at the VDDA end.
+     - Serious
+     - Pairs and switches at L = 2 um near gm/ID = 10, switch references that follow each rail, the cross inhibit, and a guard trip below 3.0 V at every corner.
+     - Project row ``ugf_flatness_3v0``, ``ac_cm`` at 3.0 V at every corner (``ff`` at 125 C included).
+   * - S2
+     - The trim bench used each sample's own DAC step, which a part on a tester does not have.
+     - Serious
+     - The bench measures one nominal step per DAC with mismatch switched off in the same session and passes it to the trim routine for every sample. The DAC gain error then counts against the 0.5 mV limit.
+     - ``offset_trimmed`` over 30 samples.

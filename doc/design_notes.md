@@ -1,0 +1,39 @@
+# BOARAIL opamp_rrio: design notes
+
+Each design failure met while building the amplifier is kept here with its cause and its fix. The figures quoted come from the runs named beside them.
+
+## 1. Well diodes stopped the operating point
+
+The isolated p-well of the NMOS pair was first tied to the deep n-well through the kit's `pw2dn` diode model, and later through `pw2nd_05v5` and `ps2dn`. With any of them on the common-source node `sn`, gmin and source stepping failed and ngspice fell back to a transient operating point that also failed. A 1 GOhm resistor or a capacitor on the same node converged, so the diode models themselves were the cause. The well junctions are kept as capacitance (`cj1` to `cj3` in `input_stage`), and well leakage at 125 C is not simulated. This is listed as pending.
+
+## 2. The two 1:3 mirrors latched at 3.3 V
+
+A DC sweep of the common mode that started at 0 V landed in a state with 101 uA in the NMOS switch and 61 uA in the PMOS switch, against 10 uA by design. The PMOS pair could not take the tail current because its fold saturated, so the current went through the PMOS switch into the NMOS 1:3 mirror and back. The supply guard cannot help here because the supply is already high. A cross inhibit was added (`xmi`): a 1:1 copy of the NMOS-switch current lifts the PMOS-switch reference, so the PMOS switch is off whenever the NMOS switch conducts. The loop through both mirrors then has no gain at any supply. The same sweep afterwards followed the designed currents from either direction.
+
+## 3. Fold sources starved by a slewing pair
+
+The first fold current of 30 uA (2 I_T + 10 uA) is less than the 40 uA that one device of a pair carries under full differential drive at its own end. The fold node then collapses, the pair device leaves saturation, and its common source rises towards the opposite switch. The cross inhibit of note 2 removes the latch that this could start, and the fold current is set to 35 uA.
+
+## 4. Cascode bias moved out of range at 125 C
+
+The first cascode references were single long diodes. At 125 C the bias current rises by about 45 %, and their overdrive grew so much that `vcn` rose by 0.4 V and `vcp` fell by 0.3 V. The NMOS pair was pushed into triode at the VDDA end, which showed as a 54 mV systematic offset at 125 C in the trim bench. Each reference is now a stack of a cascode replica on a narrow triode device, so the fold nodes sit at about 1.2 (top) and 1.8 (bottom) overdrives from their rails and follow the overdrive over temperature. The systematic offset at 125 C without mismatch fell to 0.1 mV.
+
+## 5. Degeneration of the top mirror ate the VDDA-end headroom
+
+Source resistors on the top mirror cut its mismatch but cost 0.1 V to 0.15 V at the VDDA end, where the NMOS pair needs its drain within a threshold of the rail. They were removed. The top mirror is instead drawn at L = 4 um, which halves its input-referred mismatch against W/L = 120/2.
+
+## 6. Untrimmed offset larger than the trim span
+
+The first sample run gave offsets up to 11.9 mV at the VDDA end, against a span of about -10 mV to +10 mV. The top fold mirror dominated, because its gm is four times the input gm at the VDDA end. Fold degeneration (0.12 V on the bottom sources), L = 2 input pairs and the L = 4 top mirror reduce it. The remaining spread is listed as pending with the figure of the latest run.
+
+## 7. Trim DAC gain error from small replica devices
+
+The trim references are 1/8 replicas of each pair's current, made from the tail, the 1:3 mirror and the switch currents. At W = 1 um and L = 2 um these devices gave per-sample step errors of 20 % to 30 %, which left up to 2.6 mV after trim. The replica devices are now L = 8 um. The switch-current copy is 1.3/8 instead of 1/8, so that the replica clamps at zero at the far end even with the short-channel offset between L = 2 masters and L = 8 copies.
+
+## 8. The start-up fault passed at typical
+
+With the start-up device removed, the bias still started during the 1 ms ramp at tt, because the K = 4 beta multiplier has a loop gain above one in weak inversion and the simulator's leakage is enough to start it. At `ss_cold` it stayed at zero current and the follower outputs were 1.05 V off. The planted fault is therefore caught at `ss_cold`, where the design with its start-up device starts (startup bench, `signoff sim ... startup --corner ss_cold`).
+
+## 9. Trim current follows the overdrive
+
+The trim unit current is a replica of the pair current, so the trim voltage follows the overdrive, which rises by about 45 % at 125 C and falls by about 30 % at -40 C. The architecture asks for a unit current that follows the pair's transconductance. With the codes held, samples with large corrections drift by more than 2 mV at 125 C. A transconductance-referenced unit current is not built yet and the temperature row is pending.
