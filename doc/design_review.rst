@@ -24,13 +24,13 @@ The plan of the amplifier was reviewed against the specification before design w
    * - R2
      - A follower at 0 V or VDDA rails its output into 50 kOhm to VDDA/2, so every small-signal row would read a railed stage.
      - Serious
-     - One fixture for ``ac_cm``, ``idd`` and ``trim``: a source of (V_CM - VDDA/2) in the feedback path holds the output at VDDA/2, and the loop is broken for AC with 1 kH and 1 F.
+     - One fixture for ``ac_cm``, ``idd`` and ``trim``: a source of (V_CM - VDDA/2) in the feedback path holds the output at VDDA/2, and the loop is broken for AC with 1 GH and 1 F.
      - Each of those benches prints ``out_dev_mv`` and withholds its figures when the output strays by more than 50 mV.
    * - R3
      - At ``ss``, -40 C, 3.0 V both current switches conduct, the loop through the two 1:3 mirrors has a gain up to 9, and the tail currents latch.
      - Serious
      - Switch references from rail-referred replicas of the switches, the supply guard on the PMOS-switch gate, and a cross inhibit that lifts the PMOS-switch gate whenever the NMOS switch conducts (design notes, section 2).
-     - Project row ``no_latch`` at every corner, and ``ugf_flatness`` at ``ss_cold``.
+     - Project rows ``no_latch`` and ``no_switch_overlap`` at every corner, and ``ugf_flatness`` at ``ss_cold``.
    * - R4
      - A dead bias gives a follower error of 0 mV when the input sits at VDDA/2.
      - Serious
@@ -75,7 +75,7 @@ The plan of the amplifier was reviewed against the specification before design w
      - At 3.0 V and 125 C the switch centres are closer than the overlap rule at fast process, and a guard that acts at 3.0 V halves the UGF at the VDDA end.
      - Serious
      - Pairs and switches at L = 2 um near gm/ID = 10, switch references that follow each rail, the cross inhibit, and a guard trip below 3.0 V at every corner.
-     - Project row ``ugf_flatness_3v0``, ``ac_cm`` at 3.0 V at every corner (``ff`` at 125 C included).
+     - Project row ``ugf_flatness_3v0``, ``ac_cm`` at 3.0 V at every corner (``ff`` at 125 C included). It reads 22.4 % at ``ff`` 125 C 3.0 V and is pending.
    * - S2
      - The trim bench used each sample's own DAC step, which a part on a tester does not have.
      - Serious

@@ -52,7 +52,30 @@ Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/`
 
 ## 4. Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its worst figure over the five corners of `signoff/opamp_rrio.limits.toml`, from one `signoff run signoff/opamp_rrio.toml` on the schematic (kind models, no layout extracted yet). Rows marked pending are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| `ugf_flatness` | <= 20 % | 9.7 % at tt, 22.6 % at ff_hot | schematic | pending |
+| `ugf_min` | >= 3 MHz | 4.14 MHz at sf_hot | schematic | pending (no figure at ss_cold) |
+| `phase_margin` | >= 55 deg | 74.1 deg at ff_hot (3.0 V) | schematic | pending (no figure at ss_cold) |
+| `dc_gain` | >= 75 dB | 75.1 dB at ff_hot | schematic | pending (no figure at ss_cold) |
+| `offset_untrimmed` | reported | 9.66 mV over 29 samples | tt | stretch |
+| `offset_trimmed` | <= 0.5 mV | 1.18 mV | tt, 29 of 30 samples | pending |
+| `offset_over_temperature` | <= 2.0 mV | 5.3 mV | tt, 29 of 30 samples | pending |
+| `cmrr_trimmed` | >= 70 dB, stretch | 59.4 dB | tt | stretch |
+| `swing_low` | <= 150 mV | 35.9 mV at sf_hot | schematic | met |
+| `swing_high` | <= 150 mV | 40.0 mV at ff_hot | schematic | met |
+| `supply_current` | <= 400 uA | 333.6 uA | tt | met |
+| `follower` | <= 5 mV | 0.51 mV at ff_hot (0.15 mV at tt) | schematic | met |
+| `settling` | <= 1.0 us | 0.41 us | tt | met |
+| `startup` | <= 10 mV | 0.22 mV at ff_hot | schematic | met |
+| `model_agreement` | <= 15 % | no model yet | | pending |
+| `no_latch` (project) | <= 1.2 x | 0.38 x at sf_hot | schematic | met |
+| `no_switch_overlap` (project) | <= 0.1 x | 0.009 x at fs_hot | schematic | met |
+| `ugf_flatness_3v0` (project) | <= 20 % | 22.4 % at ff 125 C 3.0 V | schematic | pending |
+
+The planted fault `no_startup` fails `startup` at `ss_cold`. The fault `mirror_one_to_one` fails `ugf_flatness` at tt (30.4 %), but it is pending because the row also fails without it.
 
 ## 5. Verification
 

@@ -12,7 +12,7 @@ A DC sweep of the common mode that started at 0 V landed in a state with 101 uA 
 
 ## 3. Fold sources starved by a slewing pair
 
-The first fold current of 30 uA (2 I_T + 10 uA) is less than the 40 uA that one device of a pair carries under full differential drive at its own end. The fold node then collapses, the pair device leaves saturation, and its common source rises towards the opposite switch. The cross inhibit of note 2 removes the latch that this could start, and the fold current is set to 35 uA.
+The first fold current of 30 uA (2 I_T + 10 uA) is less than the 40 uA that one device of a pair carries under full differential drive at its own end. The fold node then collapses, the pair device leaves saturation, and its common source rises towards the opposite switch. The cross inhibit of note 2 removes the latch that this could start. A fold current of 45 uA was tried and then taken back to 30 uA, because the top mirror then needed more headroom at the VDDA end than the NMOS pair leaves at `ff_hot` (note 10).
 
 ## 4. Cascode bias moved out of range at 125 C
 
@@ -37,3 +37,15 @@ With the start-up device removed, the bias still started during the 1 ms ramp at
 ## 9. Trim current follows the overdrive
 
 The trim unit current is a replica of the pair current, so the trim voltage follows the overdrive, which rises by about 45 % at 125 C and falls by about 30 % at -40 C. The architecture asks for a unit current that follows the pair's transconductance. With the codes held, samples with large corrections drift by more than 2 mV at 125 C. A transconductance-referenced unit current is not built yet and the temperature row is pending.
+
+## 10. Top mirror out of headroom at ff_hot
+
+At `ff_hot` the bias current is 1.8 times its tt value, and the top mirror at W/L = 120/4 needed 0.49 V of saturation voltage at 121 uA. The cascode stack put the fold node 1.0 V below VDDA and the NMOS pair went into triode at the VDDA end, where the UGF collapsed and the output left VDDA/2 by 670 mV. The top mirror is back at L = 2 um, the fold current at 30 uA, and the triode device of the stack at W = 1.5 um, L = 2 um. The fold node now sits 0.65 V below VDDA at `ff_hot` with the NMOS pair saturated.
+
+## 11. Loop-break inductor loaded the output
+
+The first `ac_cm` fixture broke the loop with 1 kH, which is only 6.3 kOhm at the 1 Hz gain point and loaded the output stage. The DC gain read 62.6 dB at `ff_hot`. With 1 GH it reads 75.1 dB there.
+
+## 12. Railed solution of the shifted loop
+
+The fixture holds the output at VDDA/2 by shifting the inverting input by (V_CM - VDDA/2). The same loop also has a solution with the output at a rail and the inputs beyond a rail. At `ss_cold` the operating point lands there at 12 of 153 common-mode points, and the bench then withholds its figures. A servo on the non-inverting input and retries with other gmin settings were tried and gave no better coverage within the run time. This is listed as pending.
