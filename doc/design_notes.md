@@ -48,4 +48,4 @@ The first `ac_cm` fixture broke the loop with 1 kH, which is only 6.3 kOhm at th
 
 ## 12. Railed solution of the shifted loop
 
-The fixture holds the output at VDDA/2 by shifting the inverting input by (V_CM - VDDA/2). The same loop also has a solution with the output at a rail and the inputs beyond a rail. At `ss_cold` the operating point lands there at 12 of 153 common-mode points, and the bench then withholds its figures. A servo on the non-inverting input and retries with other gmin settings were tried and gave no better coverage within the run time. This is listed as pending.
+The fixture holds the output at VDDA/2 by shifting the inverting input by (V_CM - VDDA/2). The same loop also has a solution with the output at a rail and the inputs beyond a rail. At `ss_cold` the operating point lands there at 12 of 153 common-mode points, and the bench then withholds its figures. A servo on the non-inverting input, retries with more Newton iterations and finer gmin steps, and a retry at gmin = 1e-10 were tried. The first two ran several times slower and the last still left 10 railed points. This is listed as pending.
