@@ -49,3 +49,7 @@ The first `ac_cm` fixture broke the loop with 1 kH, which is only 6.3 kOhm at th
 ## 12. Railed solution of the shifted loop
 
 The fixture holds the output at VDDA/2 by shifting the inverting input by (V_CM - VDDA/2). The same loop also has a solution with the output at a rail and the inputs beyond a rail. At `ss_cold` the operating point lands there at 12 of 153 common-mode points, and the bench then withholds its figures. A servo on the non-inverting input, retries with more Newton iterations and finer gmin steps, and a retry at gmin = 1e-10 were tried. The first two ran several times slower and the last still left 10 railed points. This is listed as pending.
+
+## 13. Degeneration tuned at tt over-compressed the ends at ff_hot
+
+With 2.9 kOhm (l = 8 um) a side, the UGF at both ends was 17 % below mid-supply at `ff_hot` and the row read 22.6 %, because the hotter, more square-law pairs need less degeneration at four times the tail current. At l = 4 um (about 1.6 kOhm) the `ac_cm` bench read 13.8 % at tt, 17.8 % at `ff_hot`, 5.7 % at `sf_hot`, 10.9 % at `fs_hot` and 17.1 % at `ff` 125 C 3.0 V (`signoff sim signoff/opamp_rrio.toml ac_cm` on a copy). The DC gain at `ff_hot` fell from 75.1 dB to 74.9 dB with it, which stays pending.
