@@ -19,7 +19,7 @@ The plan of the amplifier was reviewed against the specification before design w
    * - R1
      - The square-law 1:3 handover peak is +15.5 % in gm, and moderate inversion with the ``sf`` mobility skew raises it towards +23 %, beyond the +/-20 % UGF limit.
      - Serious
-     - Input pairs at L = 2 um with split source degeneration (about 1.6 kOhm a side), NMOS pair in an isolated p-well with its body at the common source, peak budgeted as the main term.
+     - Input pairs at L = 2 um with split source degeneration (about 2.9 kOhm a side), NMOS pair in an isolated p-well with its body at the common source, peak budgeted as the main term.
      - ``ugf_flatness`` at five corners with the common mode in steps under 20 mV. The extracted-core row is pending until the core is drawn.
    * - R2
      - A follower at 0 V or VDDA rails its output into 50 kOhm to VDDA/2, so every small-signal row would read a railed stage.

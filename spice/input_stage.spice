@@ -18,8 +18,8 @@ xmpr  ibp   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=
 * ------------------------------------------------------------------------------
 xmn1  fpb   inp   sna   sn    sky130_fd_pr__nfet_g5v0d10v5 w=28  l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ pair, gm/ID ~ 10 at I_T/2, L = 2 for matching
 xmn2  fpa   inn   snb   sn    sky130_fd_pr__nfet_g5v0d10v5 w=28  l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrna  sna   sn    vssa  sky130_fd_pr__res_high_po w=1 l=4   $ degeneration, flattens the handover peak
-xrnb  snb   sn    vssa  sky130_fd_pr__res_high_po w=1 l=4
+xrna  sna   sn    vssa  sky130_fd_pr__res_high_po w=1 l=8   $ degeneration, flattens the handover peak
+xrnb  snb   sn    vssa  sky130_fd_pr__res_high_po w=1 l=8
 xmsn  dp3   refn  sn    sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ switch, twice a pair device
 xmtn  sn    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail I_T = 10 uA
 xmdn  dn3   dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:3 mirror, unit at I_T
@@ -32,8 +32,8 @@ xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=
 * ------------------------------------------------------------------------------
 xmp1  fnb   inp   spa   sp    sky130_fd_pr__pfet_g5v0d10v5 w=50  l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ pair, gm matched to the NMOS pair
 xmp2  fna   inn   spb   sp    sky130_fd_pr__pfet_g5v0d10v5 w=50  l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrpa  spa   sp    vssa  sky130_fd_pr__res_high_po w=1 l=4  $ degeneration, equal to the NMOS side
-xrpb  spb   sp    vssa  sky130_fd_pr__res_high_po w=1 l=4
+xrpa  spa   sp    vssa  sky130_fd_pr__res_high_po w=1 l=8  $ degeneration, equal to the NMOS side
+xrpb  spb   sp    vssa  sky130_fd_pr__res_high_po w=1 l=8
 xmsp  dn3   refp  sp    sp    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29   as=29   pd=200.58 ps=200.58  $ switch, twice a pair device
 xmtp  sp    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ tail I_T = 10 uA
 xmdp  dp3   dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1:3 mirror, unit at I_T

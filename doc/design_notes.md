@@ -50,6 +50,6 @@ The first `ac_cm` fixture broke the loop with 1 kH, which is only 6.3 kOhm at th
 
 The fixture holds the output at VDDA/2 by shifting the inverting input by (V_CM - VDDA/2). The same loop also has a solution with the output at a rail and the inputs beyond a rail. At `ss_cold` the operating point lands there at 12 of 153 common-mode points, and the bench then withholds its figures. A servo on the non-inverting input, retries with more Newton iterations and finer gmin steps, and a retry at gmin = 1e-10 were tried. The first two ran several times slower and the last still left 10 railed points. This is listed as pending.
 
-## 13. Degeneration tuned at tt over-compressed the ends at ff_hot
+## 13. Degeneration tuned at tt over-compresses the ends at ff_hot
 
-With 2.9 kOhm (l = 8 um) a side, the UGF at both ends was 17 % below mid-supply at `ff_hot` and the row read 22.6 %, because the hotter, more square-law pairs need less degeneration at four times the tail current. At l = 4 um (about 1.6 kOhm) the `ac_cm` bench read 13.8 % at tt, 17.8 % at `ff_hot`, 5.7 % at `sf_hot`, 10.9 % at `fs_hot` and 17.1 % at `ff` 125 C 3.0 V (`signoff sim signoff/opamp_rrio.toml ac_cm` on a copy). The DC gain at `ff_hot` fell from 75.1 dB to 74.9 dB with it, which stays pending.
+With 2.9 kOhm (l = 8 um) a side, the UGF at both ends is 17 % below mid-supply at `ff_hot` and the row reads 22.6 %, because the hotter, more square-law pairs need less degeneration at four times the tail current. At l = 4 um (about 1.6 kOhm) the `ac_cm` bench read 13.8 % at tt, 17.8 % at `ff_hot`, 5.7 % at `sf_hot`, 10.9 % at `fs_hot` and 17.1 % at `ff` 125 C 3.0 V (`signoff sim signoff/opamp_rrio.toml ac_cm` on a copy), with the DC gain at `ff_hot` at 74.9 dB. The same change made the operating points at `ss_cold` converge so slowly that one `ac_cm` run there took over 17 minutes, which the CI time cannot carry until the fixture of note 12 is mended. The netlist therefore keeps l = 8 um, and this is the first recorded attempt on the `ff_hot` flatness.
