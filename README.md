@@ -52,7 +52,7 @@ Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/`
 
 ## 4. Results
 
-The table below gives each row of the specification with its worst figure over the five corners of `signoff/opamp_rrio.limits.toml`, from one `signoff run signoff/opamp_rrio.toml` on the schematic (kind models, no layout extracted yet). Rows marked pending are listed with their reasons in `signoff/pending`.
+The table below gives each row of the specification with its worst figure over the five corners of `signoff/opamp_rrio.limits.toml`, from the `signoff run signoff/opamp_rrio.toml` inside the clean-clone `.ci/run` of section 5, on the schematic (kind models, no layout extracted yet). Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
