@@ -90,7 +90,7 @@ The make targets are listed below.
 | `make gmid` | gm/ID tables of both devices from kit sweeps (`build/gmid/`) and `doc/gmid.png` |
 | `make blocks` | block benches of the trim DACs at three corners and over mismatch |
 
-`.ci/run` installs what it uses and calls `make test`. On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 11 min 11 s, of which `make test` took 662 s, and ended with `SIGNOFF OPEN` (every failure listed in `signoff/pending`).
+`.ci/run` installs what it uses and calls `make test`. On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 11 min 41 s, of which `make test` took 692 s, and ended with `SIGNOFF OPEN` (every failure listed in `signoff/pending`).
 
 ## 6. Documents
 
