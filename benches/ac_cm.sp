@@ -39,7 +39,6 @@ let k = 0
 while k <= npts
   let vc = k*step
   alter vcm dc = $&vc
-
   op
   let out_v[k] = v(out)
   ac dec 20 1 1g

@@ -31,13 +31,13 @@ let base_n = @m.xdut.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
 let base_p = abs(@m.xdut.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let boost_n = @m.xdut.xin.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
 let boost_p = abs(@m.xdut.xin.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id])
-let ratio = (base_n + boost_n)/(4*base_n + 1e-12)
+let ratio_n = (base_n + boost_n)/(4*base_n + 1e-12)
 let ratio_p = (base_p + boost_p)/(4*base_p + 1e-12)
-let overlap = boost_n/(3*base_n + 1e-12)
+let overlap_n = boost_n/(3*base_n + 1e-12)
 let overlap_p = boost_p/(3*base_p + 1e-12)
-meas tran end_n find ratio at=1.2m
+meas tran end_n find ratio_n at=1.2m
 meas tran end_p find ratio_p at=1.2m
-meas tran swp find overlap at=1.2m
+meas tran swp find overlap_n at=1.2m
 meas tran swn find overlap_p at=1.2m
 meas tran base_end find base_n at=1.2m
 let worst = end_n

@@ -88,10 +88,10 @@ xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1 ad=8.7  as=
 xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58
 
 * cascode bias
-* Each stack holds the fold node about 1.2 (top) and 2.5 (bottom) overdrives
+* Each stack holds the fold node about 1.2 (top) and 1.8 (bottom) overdrives
 * from its rail, so the margins follow the overdrive over temperature.
 xmvn1 vcn   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 5 uA
-xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ cascode replica at 35 uA density
+xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ cascode replica at 30 uA density
 xmvn3 nvb   vcn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 1/7 of a fold source density, triode
 xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 5 uA
 xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ cascode replica at 50 uA density
