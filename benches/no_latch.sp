@@ -14,23 +14,23 @@ cl    out   0     10p
 .control
 set num_threads=1
 save out
-+ @m.xdut.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xin.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xcore.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1u 1.2m 0 2u uic
 
 * A tail may legitimately carry 4 I_T, when the opposite pair is switched
 * off. The switch currents show the latch directly, because the design never
 * lets both switches conduct at once.
-let base_n = @m.xdut.xin.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
-let base_p = abs(@m.xdut.xin.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id])
-let boost_n = @m.xdut.xin.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xin.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
-let boost_p = abs(@m.xdut.xin.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xin.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id])
+let base_n = @m.xdut.xcore.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
+let base_p = abs(@m.xdut.xcore.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let boost_n = @m.xdut.xcore.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
+let boost_p = abs(@m.xdut.xcore.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcore.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcore.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id])
 let ratio_n = (base_n + boost_n)/(4*base_n + 1e-12)
 let ratio_p = (base_p + boost_p)/(4*base_p + 1e-12)
 let overlap_n = boost_n/(3*base_n + 1e-12)

@@ -4,8 +4,10 @@
 
 .subckt opamp_rrio vdda vssa inp inn out trimp4 trimp3 trimp2 trimp1 trimp0
 + trimn4 trimn3 trimn2 trimn1 trimn0
-xbias  vdda vssa ibn ibp ibo bias
-xin    vdda vssa inp inn x fpa fpb fna fnb ibn ibp itrimn itrimp input_stage
+xbias  vdda vssa ibn ibp ibo ibnb ibpb bias
+xcore  vdda vssa inp inn x ibn ibp refn refp vcn vcp dn3 dp3 sna snb spa spb
++ fpa fpb fna fnb input_core
+xibias vdda vssa ibnb ibpb refn refp vcn vcp dn3 dp3 itrimn itrimp input_bias
 xdacn  vdda vssa itrimn fpa fpb trimn4 trimn3 trimn2 trimn1 trimn0 trim_dac_n
 xdacp  vdda vssa itrimp fna fnb trimp4 trimp3 trimp2 trimp1 trimp0 trim_dac_p
 xout   vdda vssa x out ibo output_stage
@@ -17,4 +19,12 @@ cw3    ibo    vssa  20f
 cw4    itrimn vssa  15f
 cw5    itrimp vssa  15f
 cw6    x      vssa  15f
+cw7    ibnb   vssa  20f
+cw8    ibpb   vssa  20f
+cw9    refn   vssa  10f
+cw10   refp   vssa  10f
+cw11   vcn    vssa  10f
+cw12   vcp    vssa  10f
+cw13   dn3    vssa  10f
+cw14   dp3    vssa  10f
 .ends opamp_rrio
