@@ -2,19 +2,28 @@
 # Makefile: benches, tables and sign-off of opamp_rrio
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/opamp_rrio.toml
-BENCHES := ac_cm swing idd follower settle startup no_latch trim
-CORNER  ?= tt
+PYTHON    ?= python3
+CONFIG    := signoff/opamp_rrio.toml
+CROSSINGS := benches/crossings/crossings.toml
+BENCHES   := ac_cm swing idd follower settle startup no_latch trim
+CORNER    ?= tt
+JOBS      ?= 4
 
-.PHONY: all netlists gmid blocks test unit signoff pending clean
+CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
+CROSSING_BENCHES := startup no_latch swing follower ac_cm
+
+.PHONY: all netlists gmid blocks crossings test unit signoff pending clean
 
 # every bench at one corner, then the results table
+# A failing bench must not hide the others, so the exit status is kept until
+# the whole table has been printed.
 all: netlists
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
-	@for bench in $(BENCHES); do cat build/signoff/opamp_rrio.sim.$$bench/spec/table.md; done
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/make || status=$$?; \
+	echo; \
+	if [ -f build/make/spec/table.md ]; then cat build/make/spec/table.md; \
+	else echo "make: signoff sim wrote no results table"; status=1; fi; \
+	exit $$status
 
 netlists:
 	$(PYTHON) spice/trim_dac.py --check
@@ -28,6 +37,16 @@ blocks:
 	  trim_dac_sf_hot.sp trim_dac_fs_hot.sp trim_dac_mismatch.sp; do \
 	  ngspice -b $$deck > ../../build/blocks/$${deck%.sp}.log 2>&1 || exit 1; \
 	done
+
+# shortest benches of every block at the crossings of the ranges, outside CI
+crossings: netlists
+	@status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  --out build/crossings || status=$$?; \
+	echo; \
+	if [ -f build/crossings/spec/table.md ]; then cat build/crossings/spec/table.md; \
+	else echo "make: signoff sim wrote no crossings table"; status=1; fi; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
