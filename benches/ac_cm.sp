@@ -4,7 +4,9 @@
 * ==============================================================================
 .include spice/opamp_rrio.spice
 
-* supply and load
+* ------------------------------------------------------------------------------
+* Fixture
+* ------------------------------------------------------------------------------
 vdd   vdda  0     {vdd}
 vmid  mid   0     {vdd/2}
 vcm   cm    0     {vdd/2}
@@ -21,27 +23,80 @@ cinj  nf    ac    1
 vac   ac    0     dc 0 ac 1
 rsn   nf    inn   1k
 
-* The shifted loop has a second, railed solution with the inputs beyond a
-* rail, so the operating point is started at the intended one.
-.nodeset v(out)={vdd/2}
+* ------------------------------------------------------------------------------
+* Continuation seeds
+* ------------------------------------------------------------------------------
+* The shifted loop also has a railed solution with the inputs beyond a rail,
+* and every ac analysis solves its own operating point from scratch. Each
+* seed is a dead-zone clamp around the neighbouring point's solution. Inside
+* +/- v(width) it carries no current and has no small-signal conductance, so
+* the ac analysis sees the amplifier alone whenever the new point lies inside.
+vwidth width 0     dc 100
+vseedo seedo 0     dc {vdd/2}
+vseedx seedx 0     dc 0
+bseedo out    seedo i = 0.1*(max(v(out,seedo)-v(width),0) + min(v(out,seedo)+v(width),0))
+bseedx xdut.x seedx i = 0.1*(max(v(xdut.x,seedx)-v(width),0) + min(v(xdut.x,seedx)+v(width),0))
 
+.nodeset v(out)={vdd/2}
+.option keepopinfo
+
+* ------------------------------------------------------------------------------
+* Sweep from mid-supply outwards
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 let vsup = @vdd[dc]
 let npts = 2*ceil(vsup/0.04)
 let step = vsup/npts
+let kmid = npts/2
 let cm_v = vector(npts+1)*step
 let ugf_v = vector(npts+1)
 let pm_v = vector(npts+1)
 let gain_v = vector(npts+1)
 let out_v = vector(npts+1)
-let k = 0
-while k <= npts
+let x_v = vector(npts+1)
+let held_v = 0*vector(npts+1)
+let wide = 100
+let narrow = 0.2
+let n = 0
+while n <= npts
+  if n <= npts - kmid
+    let k = kmid + n
+  else
+    let k = npts - n
+  end
   let vc = k*step
   alter vcm dc = $&vc
-  op
-  let out_v[k] = v(out)
+
+  * seed from the neighbour towards mid-supply
+  if k = kmid
+    alter vwidth dc = $&wide
+  else
+    if k > kmid
+      let seed_x = x_v[k-1]
+    else
+      let seed_x = x_v[k+1]
+    end
+    alter vseedx dc = $&seed_x
+    alter vwidth dc = $&narrow
+  end
+
   ac dec 20 1 1g
+
+  * operating point of this ac analysis, from its own dump
+  if k = kmid
+    setplot op1
+    echo "operating point read from: $curplotname"
+    setplot ac1
+  end
+  let out_v[k] = op1.v(out)
+  let x_v[k] = op1.v(xdut.x)
+  let seed_now = op1.v(seedx)
+  let width_now = op1.v(width)
+  if abs(x_v[k] - seed_now) >= width_now
+    let held_v[k] = 1
+  end
+
   let loop = -v(out)/v(nf)
   let gdb = db(loop)
   let ph = 180/pi*cph(loop)
@@ -53,33 +108,41 @@ while k <= npts
   let pm_v[k] = 180 + ph_at
   let gain_v[k] = gdb[0]
   destroy all
-  let k = k + 1
+  let n = n + 1
 end
 
 * per-point record for the run log
-print cm_v ugf_v pm_v gain_v out_v
+print cm_v ugf_v pm_v gain_v out_v x_v held_v
 
-* figures
-let ugf_mid = ugf_v[npts/2]
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let ugf_mid = ugf_v[kmid]
 let ugf_dev = 100*vecmax(abs(ugf_v/ugf_mid - 1))
 let ugf_min = vecmin(ugf_v)/1e6
 let pm_min = vecmin(pm_v)
 let gain_min = vecmin(gain_v)
 let out_dev = 1000*vecmax(abs(out_v - vsup/2))
+let held = vecmax(held_v)
 let lowest = vecmin(ugf_v)
 let ugf_mid_mhz = ugf_mid/1e6
 echo "out_dev_mv = $&out_dev"
+echo "seed_held_points = $&held"
 echo "ugf_mid_mhz = $&ugf_mid_mhz"
 if out_dev > 50
   echo "ERROR: output left VDDA/2 by more than 50 mV, no figures"
 else
-  if lowest > 0
-    echo "ugf_dev_pct = $&ugf_dev"
-    echo "ugf_min_mhz = $&ugf_min"
-    echo "pm_min_deg = $&pm_min"
-    echo "gain_min_db = $&gain_min"
+  if held > 0
+    echo "ERROR: a seed clamp held the operating point, no figures"
   else
-    echo "ERROR: a unity-gain crossing was not found, no figures"
+    if lowest > 0
+      echo "ugf_dev_pct = $&ugf_dev"
+      echo "ugf_min_mhz = $&ugf_min"
+      echo "pm_min_deg = $&pm_min"
+      echo "gain_min_db = $&gain_min"
+    else
+      echo "ERROR: a unity-gain crossing was not found, no figures"
+    end
   end
 end
 .endc
