@@ -28,13 +28,14 @@ rsn   nf    inn   1k
 * ------------------------------------------------------------------------------
 * The shifted loop also has a railed solution with the inputs beyond a rail,
 * and every ac analysis solves its own operating point from scratch. Each
-* seed is a dead-zone clamp around the neighbouring point's solution. Inside
-* +/- v(width) it carries no current and has no small-signal conductance, so
-* the ac analysis sees the amplifier alone whenever the new point lies inside.
+* seed is a dead-zone clamp. Inside +/- 0.2 V of its seed it carries no
+* current and has no small-signal conductance, so the ac analysis sees the
+* amplifier alone whenever the point lies inside. The output is held near
+* VDDA/2 at every point, and x near the neighbouring point's solution.
 vwidth width 0     dc 100
 vseedo seedo 0     dc {vdd/2}
 vseedx seedx 0     dc 0
-bseedo out    seedo i = 0.1*(max(v(out,seedo)-v(width),0) + min(v(out,seedo)+v(width),0))
+bseedo out    seedo i = 0.1*(max(v(out,seedo)-0.2,0) + min(v(out,seedo)+0.2,0))
 bseedx xdut.x seedx i = 0.1*(max(v(xdut.x,seedx)-v(width),0) + min(v(xdut.x,seedx)+v(width),0))
 
 .nodeset v(out)={vdd/2}
@@ -118,7 +119,6 @@ print cm_v ugf_v pm_v gain_v out_v x_v held_v
 * Figures
 * ------------------------------------------------------------------------------
 let ugf_mid = ugf_v[kmid]
-let ugf_dev = 100*vecmax(abs(ugf_v/ugf_mid - 1))
 let ugf_min = vecmin(ugf_v)/1e6
 let pm_min = vecmin(pm_v)
 let gain_min = vecmin(gain_v)
@@ -136,6 +136,7 @@ else
     echo "ERROR: a seed clamp held the operating point, no figures"
   else
     if lowest > 0
+      let ugf_dev = 100*vecmax(abs(ugf_v/ugf_mid - 1))
       echo "ugf_dev_pct = $&ugf_dev"
       echo "ugf_min_mhz = $&ugf_min"
       echo "pm_min_deg = $&pm_min"
