@@ -5,12 +5,12 @@
 PYTHON    ?= python3
 CONFIG    := signoff/opamp_rrio.toml
 CROSSINGS := benches/crossings/crossings.toml
-BENCHES   := ac_cm swing idd follower settle startup no_latch trim
+BENCHES   := ac_cm swing idd follower settle startup no_latch large_step trim
 CORNER    ?= tt
 JOBS      ?= 4
 
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
-CROSSING_BENCHES := startup no_latch swing follower ac_cm
+CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
 .PHONY: all netlists gmid blocks crossings test unit signoff pending clean
 

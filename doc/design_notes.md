@@ -53,3 +53,15 @@ The fixture holds the output at VDDA/2 by shifting the inverting input by (V_CM 
 ## 13. Degeneration tuned at tt over-compresses the ends at ff_hot
 
 With 2.9 kOhm (l = 8 um) a side, the UGF at both ends is 17 % below mid-supply at `ff_hot` and the row reads 22.6 %, because the hotter, more square-law pairs need less degeneration at four times the tail current. At l = 4 um (about 1.6 kOhm) the `ac_cm` bench read 13.8 % at tt, 17.8 % at `ff_hot`, 5.7 % at `sf_hot`, 10.9 % at `fs_hot` and 17.1 % at `ff` 125 C 3.0 V (`signoff sim signoff/opamp_rrio.toml ac_cm` on a copy), with the DC gain at `ff_hot` at 74.9 dB. The same change made the operating points at `ss_cold` converge so slowly that one `ac_cm` run there took over 17 minutes, which the CI time cannot carry until the fixture of note 12 is mended. The netlist therefore keeps l = 8 um, and this is the first recorded attempt on the `ff_hot` flatness.
+
+## 14. Every ac analysis solves its own operating point
+
+The first `ac_cm` fixture stepped the common mode with `alter` and ran `op` before each `ac`. ngspice's `ac` starts its operating point again from junction initialisation and ignores the preceding `op`, and gmin and source stepping then found the railed branch of note 12 at 20 of 153 points at `ss_cold`, 15 of 181 at `sf` -40 C 3.6 V and 8 of 181 at `fs` -40 C 3.6 V, all between 1.5 V and 2.2 V of common mode. The 50 mV check on the `op` also proved nothing about the point that the AC figures came from. The sweep now starts at mid-supply and walks outwards. Two bench-side dead-zone clamps hold the output within 0.2 V of VDDA/2 and `x` within 0.2 V of the neighbouring point's solution. Inside that band each clamp carries no current and no small-signal conductance, and a point where `x` sits on the band edge withholds the figures. `.option keepopinfo` keeps the AC's own operating point, from which the output level is read. Wherever the old deck converged the figures are unchanged (tt and `ff_hot` to the last digit), and the bench takes about 0.6 of its former CPU time at tt.
+
+## 15. The unseeded mid point railed at ss_cold
+
+The first continuation left the mid point without a clamp. At `ss_cold` and 3.3 V it railed there and dragged ten neighbours with it. The output clamp now acts at the mid point as well.
+
+## 16. Trim references slowed large steps
+
+A follower stepping between 0.15 V and VDDA - 0.15 V with both codes at 00000 settled to 1 mV in 2.34 us at tt and 2.87 us at `sf_hot`, and the output moved again by up to 14.5 mV after it had first settled. The DAC reference gates carried 63 devices of W/L = 2/18 um (4.8 pF) fed by the 1/8 pair-current replicas at about 1.1 uA. At each handover the replica current switched between zero and its full value, the gate slewed about 0.2 V and settled with a time constant of 0.32 us. The L = 8 um replica gates also loaded the off-going 1:3 mirror gates, which drifted for more than 7 us. With the DAC reference currents held fixed in a scratch copy, the same bench read 0.68 us at tt and 0.56 us at `ss_cold`. The replicas were removed, and the DACs take a static unit current from their own reference (note 17).
