@@ -7,7 +7,7 @@ CONFIG  := signoff/opamp_rrio.toml
 BENCHES := ac_cm swing idd follower settle startup no_latch trim
 CORNER  ?= tt
 
-.PHONY: all netlists gmid blocks test unit signoff pending clean
+.PHONY: all netlists gmid blocks test unit signoff pending offset-budget clean
 
 # every bench at one corner, then the results table
 all: netlists
@@ -37,6 +37,26 @@ signoff: netlists
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# offset share of each matched group at tt, outside CI
+KIT        ?= $(PDK_ROOT)/sky130A/libs.tech/combined
+OFFSET_DIR := build/offset_budget
+CELLS      := bias input_core input_bias trim_dac_n trim_dac_p output_stage opamp_rrio
+
+offset-budget:
+	mkdir -p $(OFFSET_DIR)
+	cat $(CELLS:%=spice/%.spice) > $(OFFSET_DIR)/cells.spice
+	{ for switch in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do \
+	    echo ".param $$switch"; done; \
+	  for file in parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet \
+	    models_bjt models_diodes models_resistors models_capacitors; do \
+	    echo ".include $(KIT)/continuous/$$file.spice"; done; \
+	  for file in corners/tt corners/tt/specialized_cells rescap/res_typical__cap_typical \
+	    rescap/res_typical__cap_typical__lin; do \
+	    echo ".include $(KIT)/$$file.spice"; done; \
+	} > $(OFFSET_DIR)/models.spice
+	ngspice -b benches/offset_budget.sp > $(OFFSET_DIR)/run.log 2>&1
+	@grep -E '^(cm_v|group|x|sigma_)' $(OFFSET_DIR)/run.log
 
 pending:
 	@echo "signoff/pending:"

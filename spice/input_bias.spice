@@ -45,14 +45,18 @@ xmi   refp  dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* Each stack holds the fold node about 1.2 (top) and 1.8 (bottom) overdrives
-* from its rail, so the margins follow the overdrive over temperature.
-xmvn1 vcn   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 5 uA
-xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ cascode replica at 30 uA density
-xmvn3 nvb   vcn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 1/7 of a fold source density, triode
-xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 5 uA
-xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ cascode replica at 50 uA density
-xmvp3 pvb   vcp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ 1/8 of the top density, triode
+* Each stack repeats the drop of a fold degeneration in a resistor of the same
+* kind, then holds the fold source about one overdrive clear of triode. The
+* top fold node sits 0.60 V below VDDA at ff_hot, inside the NMOS-pair drain
+* headroom at the VDDA end.
+xmvn1 vcn   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 5 uA
+xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=9   l=1 ad=2.61  as=2.61  pd=18.58 ps=18.58  $ cascode replica at 20 uA density, mid of its 10 to 30 uA
+xmvn3 nvb   vcn   nvr   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58  ps=5.58   $ triode, fold source Vds 0.3 V at ff_hot
+xrvn  nvr   vssa  vssa  sky130_fd_pr__res_high_po_0p69 l=75.4                                         $ 36 kOhm, six times the fold degeneration at 1/6 of its current
+xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 5 uA
+xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ cascode replica at 20 uA density, mid of its 10 to 30 uA
+xmvp3 pvb   vcp   pvr   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=2 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ triode, top mirror Vds 0.34 V at ff_hot
+xrvp  pvr   vdda  vssa  sky130_fd_pr__res_high_po_0p69 l=51.9                                         $ 25 kOhm, ten times the mirror degeneration at 1/10 of its 50 uA
 
 * ------------------------------------------------------------------------------
 * Trim references, 1/8 replicas of each pair's current

@@ -12,53 +12,95 @@
 * ------------------------------------------------------------------------------
 * Local references
 * ------------------------------------------------------------------------------
-xmnr  ibn   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1.25 uA/um, Vdsat ~ 0.15 V for every NMOS source
-xmpr  ibp   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.25 uA/um at L = 2, Vdsat ~ 0.15 V for every PMOS source
+xmnr  ibn   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1.25 uA/um, Vdsat ~ 0.15 V for every NMOS source
+xmpr  ibp   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 0.25 uA/um at L = 2, Vdsat ~ 0.15 V for every PMOS source
 
 * ------------------------------------------------------------------------------
 * NMOS pair, switch and tail (isolated p-well at sn)
 * ------------------------------------------------------------------------------
-xmn1  fpb   inp   sna   sn    sky130_fd_pr__nfet_g5v0d10v5 w=28  l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ pair, gm/ID ~ 10 at I_T/2, L = 2 for matching
-xmn2  fpa   inn   snb   sn    sky130_fd_pr__nfet_g5v0d10v5 w=28  l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrna  sna   sn    vssa  sky130_fd_pr__res_high_po w=1 l=8   $ degeneration, flattens the handover peak
-xrnb  snb   sn    vssa  sky130_fd_pr__res_high_po w=1 l=8
-xmsn  dp3   refn  sn    sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ switch, twice a pair device
-xmtn  sn    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail I_T = 10 uA
-xmdn  dn3   dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:3 mirror, unit at I_T
-xmn3a sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn3b sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1  fpb   inp   sna   sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ pair, 112 um2 for 1.1 mV sigma, low Vdsat for the drain at ff_hot
+xmn2  fpa   inn   snb   sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xmsn  dp3   refn  sn    sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ switch, at the density of its reference
+xmtn  sn    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ tail I_T = 10 uA
+xmdn  dn3   dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1:3 mirror, unit at I_T
+xmn3a sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn3b sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* pair degeneration
+* Each side is two parallel cells in series with two more, 2.1 kOhm. The
+* cells are placed in one row as A1 B1 B2 A2 A3 B3 B4 A4 (common centroid).
+xrna1 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=36  $ flattens the handover peak, four wide cells a side for 0.07 mV of offset
+xrnb1 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrnb2 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrna2 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrna3 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrnb3 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrnb4 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrna4 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
 
 * ------------------------------------------------------------------------------
 * PMOS pair, switch and tail (n-well at sp)
 * ------------------------------------------------------------------------------
-xmp1  fnb   inp   spa   sp    sky130_fd_pr__pfet_g5v0d10v5 w=50  l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ pair, gm matched to the NMOS pair
-xmp2  fna   inn   spb   sp    sky130_fd_pr__pfet_g5v0d10v5 w=50  l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrpa  spa   sp    vssa  sky130_fd_pr__res_high_po w=1 l=8  $ degeneration, equal to the NMOS side
-xrpb  spb   sp    vssa  sky130_fd_pr__res_high_po w=1 l=8
-xmsp  dn3   refp  sp    sp    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29   as=29   pd=200.58 ps=200.58  $ switch, twice a pair device
-xmtp  sp    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ tail I_T = 10 uA
-xmdp  dp3   dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1:3 mirror, unit at I_T
-xmp3a sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp3b sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp3c sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmp1  fnb   inp   spa   sp    sky130_fd_pr__pfet_g5v0d10v5 w=115 l=2 ad=33.35 as=33.35 pd=230.58 ps=230.58  $ pair, gm matched to the NMOS pair, 230 um2 for 1.1 mV sigma
+xmp2  fna   inn   spb   sp    sky130_fd_pr__pfet_g5v0d10v5 w=115 l=2 ad=33.35 as=33.35 pd=230.58 ps=230.58
+xmsp  dn3   refp  sp    sp    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29    as=29    pd=200.58 ps=200.58  $ switch, at the density of its reference
+xmtp  sp    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ tail I_T = 10 uA
+xmdp  dp3   dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 1:3 mirror, unit at I_T
+xmp3a sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
+xmp3b sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
+xmp3c sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* pair degeneration, arranged as on the NMOS side
+xrpa1 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=36  $ equal to the NMOS side
+xrpb1 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpb2 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpa2 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpa3 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpb3 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpb4 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpa4 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
 
 * ------------------------------------------------------------------------------
-* Summing circuit
+* Bottom fold sources
 * ------------------------------------------------------------------------------
-xmfa  fna   gf    sfa   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 30 uA = 2 I_T + 10 uA
-xmfb  fnb   gf    sfb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrfa  sfa   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=9    $ 0.12 V of degeneration, halves the fold mismatch
-xrfb  sfb   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=9
-xmpf  gf    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA fold reference
-xmnf  gf    gf    sgf   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/3 of a fold source
-xrnf  sgf   vssa  vssa  sky130_fd_pr__res_high_po w=1 l=27   $ 3 times the fold degeneration
-xmca  a     vcn   fna   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=12  l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ cascode, 0.2 V Vdsat at 30 uA
-xmcb  x     vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=12  l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmta  fpa   a     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 10 to 50 uA over the common mode at tt, 0.2 V Vdsat
-xmtb  fpb   a     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58  $ cascode, keeps x and a apart from the fold nodes
-xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1 ad=8.7  as=8.7  pd=60.58 ps=60.58
+xmfa  fna   gf    sfa   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=60  l=2 ad=17.4  as=17.4  pd=120.58 ps=120.58  $ 30 uA = 2 I_T + 10 uA, wide for a low Vdsat under 6 kOhm
+xmfb  fnb   gf    sfb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=60  l=2 ad=17.4  as=17.4  pd=120.58 ps=120.58
+
+* fold degeneration, 6.0 kOhm a side as two cells in series, placed A1 B1 B2 A2
+xrfa1 sfa   sfa2  vssa  sky130_fd_pr__res_high_po_5p73 l=52  $ 0.18 V at tt, cuts the fold gm to a third
+xrfb1 sfb   sfb2  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xrfb2 sfb2  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xrfa2 sfa2  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+
+* fold reference
+xmpf  gf    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 10 uA fold reference
+xmnf  gf    gf    sgf1  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2 ad=5.8   as=5.8   pd=40.58  ps=40.58   $ 1/3 of a fold source
+xrnf1 sgf1  sgf2  vssa  sky130_fd_pr__res_high_po_5p73 l=52  $ six fold cells, three times the fold degeneration
+xrnf2 sgf2  sgf3  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xrnf3 sgf3  sgf4  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xrnf4 sgf4  sgf5  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xrnf5 sgf5  sgf6  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xrnf6 sgf6  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+
+* ------------------------------------------------------------------------------
+* Cascodes and top mirror
+* ------------------------------------------------------------------------------
+xmca  a     vcn   fna   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=36  l=1 ad=10.44 as=10.44 pd=72.58  ps=72.58   $ cascode, wide so its Vgs moves little from 10 to 30 uA
+xmcb  x     vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=36  l=1 ad=10.44 as=10.44 pd=72.58  ps=72.58
+xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58  $ cascode, wide so its Vgs moves little from 10 to 30 uA
+xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58
+
+* Gate area of the top mirror sets the pole at node a, so it is held to
+* 400 um2 and the mismatch share is cut by degeneration instead.
+xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58    as=58    pd=400.58 ps=400.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.27 V at ff_hot
+xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58    as=58    pd=400.58 ps=400.58
+
+* mirror degeneration, 2.5 kOhm a side as two parallel cells, placed A1 B1 B2 A2
+xrta1 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87  $ 0.26 V at 113 uA, ff_hot, what the NMOS-pair drain leaves
+xrtb1 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87
+xrtb2 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87
+xrta2 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87
 
 * ------------------------------------------------------------------------------
 * Wire estimates
