@@ -55,8 +55,8 @@ xmvn3 nvb   vcn   nvr   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as
 xrvn  nvr   vssa  vssa  sky130_fd_pr__res_high_po_0p69 l=75.4                                         $ 36 kOhm, six times the fold degeneration at 1/6 of its current
 xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 5 uA
 xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ cascode replica at 20 uA density, mid of its 10 to 30 uA
-xmvp3 pvb   vcp   pvr   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=2 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ triode, top mirror Vds 0.34 V at ff_hot
-xrvp  pvr   vdda  vssa  sky130_fd_pr__res_high_po_0p69 l=51.9                                         $ 25 kOhm, ten times the mirror degeneration at 1/10 of its 50 uA
+xmvp3 pvb   vcp   pvr   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ triode, top mirror Vds 0.28 V at ff_hot
+xrvp  pvr   vdda  vssa  sky130_fd_pr__res_high_po_0p69 l=65.8                                         $ 32 kOhm, ten times the mirror degeneration at 1/10 of its 50 uA
 
 * ------------------------------------------------------------------------------
 * Trim references, 1/8 replicas of each pair's current

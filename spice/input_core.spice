@@ -91,16 +91,16 @@ xmcb  x     vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=36  l=1 ad=10.44 as
 xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58  $ cascode, wide so its Vgs moves little from 10 to 30 uA
 xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58
 
-* Gate area of the top mirror sets the pole at node a, so it is held to
-* 400 um2 and the mismatch share is cut by degeneration instead.
-xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58    as=58    pd=400.58 ps=400.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.27 V at ff_hot
-xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58    as=58    pd=400.58 ps=400.58
+* Gate area of the top mirror sets its pole at 10 uA, so it is held to
+* 300 um2 and the mismatch share is cut by degeneration instead.
+xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1.5 ad=58  as=58    pd=400.58 ps=400.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.24 V at ff_hot
+xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1.5 ad=58  as=58    pd=400.58 ps=400.58
 
-* mirror degeneration, 2.5 kOhm a side as two parallel cells, placed A1 B1 B2 A2
-xrta1 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87  $ 0.26 V at 113 uA, ff_hot, what the NMOS-pair drain leaves
-xrtb1 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87
-xrtb2 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87
-xrta2 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=87
+* mirror degeneration, 3.2 kOhm a side as two parallel cells, placed A1 B1 B2 A2
+xrta1 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110 $ 0.32 V at 113 uA, ff_hot, what the NMOS-pair drain leaves
+xrtb1 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110
+xrtb2 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110
+xrta2 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110
 
 * ------------------------------------------------------------------------------
 * Wire estimates
