@@ -4,11 +4,11 @@
 * ==============================================================================
 .include spice/opamp_rrio.spice
 
-* supply and inputs ramp together
-vdd   vdda  0     pwl(0 0 1m {vdd})
-vmid  mid   0     pwl(0 0 1m {vdd/2})
-vlo   srclo 0     pwl(0 0 1m {vdd/4})
-vhi   srchi 0     pwl(0 0 1m {3*vdd/4})
+* supply and inputs ramp together, the dc values serve the reference op
+vdd   vdda  0     dc {vdd}     pwl(0 0 1m {vdd})
+vmid  mid   0     dc {vdd/2}   pwl(0 0 1m {vdd/2})
+vlo   srclo 0     dc {vdd/4}   pwl(0 0 1m {vdd/4})
+vhi   srchi 0     dc {3*vdd/4} pwl(0 0 1m {3*vdd/4})
 
 * follower at VDDA/4
 rspa  srclo inpa  1k
@@ -29,7 +29,15 @@ set num_threads=1
 * a beta multiplier with no start-up device at all, so it is lowered towards
 * the junction leakage of the kit.
 option gmin=1e-15
-save srclo srchi outa outb xa.xbias.ns xb.xbias.ns
+
+* trim reference at its operating point, from the voltage across R2
+let ptat_op_a = vector(1)
+let ptat_op_b = vector(1)
+op
+let ptat_op_a[0] = v(xa.xtref.b) - v(xa.xtref.e2)
+let ptat_op_b[0] = v(xb.xtref.b) - v(xb.xtref.e2)
+
+save srclo srchi outa outb xa.xbias.ns xb.xbias.ns xa.xtref.b xa.xtref.e2 xb.xtref.b xb.xtref.e2
 tran 1u 1.2m 0 2u uic
 meas tran ea find v(outa) at=1.2m
 meas tran eb find v(outb) at=1.2m
@@ -46,5 +54,20 @@ end
 let rb_mv = 1000*bias_a
 echo "bias_reference_mv = $&rb_mv"
 echo "error_mv = $&worst"
+
+* trim reference after the ramp, as a ratio to its operating point
+let ptat_wave_a = v(xa.xtref.b) - v(xa.xtref.e2)
+let ptat_wave_b = v(xb.xtref.b) - v(xb.xtref.e2)
+meas tran ptat_a find ptat_wave_a at=1.2m
+meas tran ptat_b find ptat_wave_b at=1.2m
+let ratio_a = ptat_a/ptat_op_a
+let ratio_b = ptat_b/ptat_op_b
+let ratio = ratio_a
+if abs(ratio_b - 1) > abs(ratio_a - 1)
+  let ratio = ratio_b
+end
+let ptat_mv = 1000*ptat_op_a
+echo "trim_reference_op_mv = $&ptat_mv"
+echo "trim_reference_ratio = $&ratio"
 .endc
 .end

@@ -5,7 +5,7 @@
 * PMOS diode. refn, refp, vcn and vcp are the input core's gate voltages, and
 * dn3 and dp3 are read from its 1:3 mirrors.
 
-.subckt input_bias vdda vssa ibn ibp refn refp vcn vcp dn3 dp3 itrimn itrimp
+.subckt input_bias vdda vssa ibn ibp refn refp vcn vcp dn3 dp3
 
 * ------------------------------------------------------------------------------
 * Local references
@@ -55,20 +55,6 @@ xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=1 ad=0.87 as=
 xmvp3 pvb   vcp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ 1/8 of the top density, triode
 
 * ------------------------------------------------------------------------------
-* Trim references, 1/8 replicas of each pair's current
-* ------------------------------------------------------------------------------
-xmqn1 rn    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ I_T / 8, L = 8 so the DAC gain matches to ~2 %
-xmqn2 rn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=12  l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3/8 of the NMOS 1:3 input
-xmqn3 rn    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=26  l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ less 1.3/8 of the NMOS switch current, so the replica clamps at zero
-xmqn4 rn    rn    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ replica sum, clamps at zero
-xmqn5 itrimn rn   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ scales the step to 0.65 mV
-xmqp1 rp    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=8 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ I_T / 8
-xmqp2 rp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=60  l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 3/8 of the PMOS 1:3 input
-xmqp3 rp    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=8 ad=1.508 as=1.508 pd=10.98 ps=10.98  $ less 1.3/8 of the PMOS switch current
-xmqp4 rp    rp    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica sum, clamps at zero
-xmqp5 itrimp rp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.28 l=8 ad=0.66 as=0.66 pd=5.14  ps=5.14   $ scales the step to 0.65 mV
-
-* ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 cw11  refn  vssa  5f
@@ -76,8 +62,6 @@ cw12  refp  vssa  5f
 cw13  gd    vssa  3f
 cw14  vcn   vssa  5f
 cw15  vcp   vssa  5f
-cw16  rn    vssa  3f
-cw17  rp    vssa  3f
 cw21  nvb   vssa  2f
 cw22  pvb   vssa  2f
 cw23  ibn   vssa  5f

@@ -7,9 +7,12 @@
 xbias  vdda vssa ibn ibp ibo ibnb ibpb bias
 xcore  vdda vssa inp inn x ibn ibp refn refp vcn vcp dn3 dp3 sna snb spa spb
 + fpa fpb fna fnb input_core
-xibias vdda vssa ibnb ibpb refn refp vcn vcp dn3 dp3 itrimn itrimp input_bias
-xdacn  vdda vssa itrimn fpa fpb trimn4 trimn3 trimn2 trimn1 trimn0 trim_dac_n
-xdacp  vdda vssa itrimp fna fnb trimp4 trimp3 trimp2 trimp1 trimp0 trim_dac_p
+xibias vdda vssa ibnb ibpb refn refp vcn vcp dn3 dp3 input_bias
+xtref  vdda vssa itrimn itrimp trim_reference
+* outa of each DAC takes the coded sink on the inn side, so the measured
+* offset rises with the code
+xdacn  vdda vssa itrimn snb sna trimn4 trimn3 trimn2 trimn1 trimn0 trim_dac_n
+xdacp  vdda vssa itrimp spb spa trimp4 trimp3 trimp2 trimp1 trimp0 trim_dac_p
 xout   vdda vssa x out ibo output_stage
 
 * wire estimates between blocks

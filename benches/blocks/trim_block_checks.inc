@@ -1,0 +1,89 @@
+* ==============================================================================
+* trim_block_checks.inc: trim reference and DAC measurements
+* ==============================================================================
+* Control commands for the .control block of each corner deck, which sets
+* the shell list temperatures. Currents print in nA. The push-pull current
+* is half of (into outb - into outa) and reads (code - 16) x unit.
+
+let nano = 1e9
+echo "vdd_v = $&vdd_deck"
+
+foreach celsius $temperatures
+  set temp = $celsius
+  echo "temp_c = $celsius"
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* V0 = V_BE + (R1/R2) x delta V_BE, with R1 = 11 segments and R2 one
+  alter vcode dc = 16
+  op
+  let v0 = v(xref.a) + 11 * (v(xref.b) - v(xref.e2))
+  echo "v0_v = $&v0"
+  let supply_ua = -1e6 * i(vdda)
+  echo "supply_mid_code_ua = $&supply_ua"
+  destroy
+
+* ------------------------------------------------------------------------------
+* Code sweep
+* ------------------------------------------------------------------------------
+  let into_a_n = vector(32) * 0
+  let into_b_n = vector(32) * 0
+  let into_a_p = vector(32) * 0
+  let into_b_p = vector(32) * 0
+  let code = 0
+  while code < 32
+    alter vcode dc = $&code
+    op
+    let into_a_n[code] = i(vouta_n) * nano
+    let into_b_n[code] = i(voutb_n) * nano
+    let into_a_p[code] = i(vouta_p) * nano
+    let into_b_p[code] = i(voutb_p) * nano
+    destroy
+    let code = code + 1
+  end
+
+  foreach block n p
+    let push_pull = (into_b_{$block} - into_a_{$block}) / 2
+    let common = into_b_{$block} + into_a_{$block}
+    let unit = (push_pull[31] - push_pull[0]) / 31
+    let steps = push_pull[1,31] - push_pull[0,30]
+    let dnl_worst = vecmax(abs(steps / unit - 1))
+    let inl_worst = vecmax(abs((push_pull - push_pull[0]) / unit - vector(32)))
+    let mid_error = push_pull[16] / unit
+    let common_worst = vecmax(abs(common)) / unit
+    echo "{$block}_unit_na = $&unit"
+    echo "{$block}_mid_code_error_lsb = $&mid_error"
+    echo "{$block}_dnl_worst_lsb = $&dnl_worst"
+    echo "{$block}_inl_worst_lsb = $&inl_worst"
+    echo "{$block}_common_worst_lsb = $&common_worst"
+  end
+
+* ------------------------------------------------------------------------------
+* Unit headroom
+* ------------------------------------------------------------------------------
+* |Vds| - |Vdsat| of one unit of each group, worst over codes 0 and 31
+  let margin = vector(24) * 0
+  let index = 0
+  foreach code 0 31
+    alter vcode dc = $code
+    op
+    foreach block n p
+      foreach group sink4_00 sink0_00 sink_fixed_00
+        let vds = @m.xdac_{$block}.x{$group}.msky130_fd_pr__nfet_g5v0d10v5[vds]
+        let vdsat = @m.xdac_{$block}.x{$group}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+        let margin[index] = abs(vds) - abs(vdsat)
+        let index = index + 1
+      end
+      foreach group source4_00 source0_00 source_fixed_00
+        let vds = @m.xdac_{$block}.x{$group}.msky130_fd_pr__pfet_g5v0d10v5[vds]
+        let vdsat = @m.xdac_{$block}.x{$group}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+        let margin[index] = abs(vds) - abs(vdsat)
+        let index = index + 1
+      end
+    end
+    destroy
+  end
+  let margin_min = vecmin(margin)
+  echo "unit_margin_min_v = $&margin_min"
+end

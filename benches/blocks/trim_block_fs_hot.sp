@@ -1,0 +1,35 @@
+trim reference and DAC block bench, fs 3.0 V 125 C, res and cap high
+* ==============================================================================
+* trim_block_fs_hot.sp: trim reference and DACs at the fs_hot corner
+* ==============================================================================
+
+* models
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_fs.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/fs.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/fs/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+
+.param vdd_deck = 3.0
+.include trim_block_fixture.inc
+
+.control
+set num_threads=1
+set temperatures = ( 125 )
+.include trim_block_checks.inc
+.endc
+
+.end

@@ -1,0 +1,35 @@
+trim reference and DAC block bench, tt 3.3 V, -40 C to 125 C
+* ==============================================================================
+* trim_block_tt.sp: trim reference and DACs at the tt corner
+* ==============================================================================
+
+* models
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+
+.param vdd_deck = 3.3
+.include trim_block_fixture.inc
+
+.control
+set num_threads=1
+set temperatures = ( -40 27 125 )
+.include trim_block_checks.inc
+.endc
+
+.end

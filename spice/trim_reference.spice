@@ -1,0 +1,87 @@
+* ==============================================================================
+* trim_reference.spice: temperature-flat unit current for the trim DACs
+* ==============================================================================
+* The core is a current-mode bandgap whose two branches are held at equal
+* voltages by a matched NMOS pair at equal currents, so each branch carries
+* V_BE/R1 + V_T ln(8)/R2 = V0/R1 with V0 near 1.3 V. R1 is 11 segments and R2
+* one segment of the same res_high_po, so the DAC unit follows V0/R like the
+* pair degeneration it drives. segment_length is the one value that sets the
+* trim step (step proportional to R_deg / segment_length).
+
+.subckt trim_reference vdda vssa outn outp
+.param segment_length = 576
+
+* ------------------------------------------------------------------------------
+* Bandgap core
+* ------------------------------------------------------------------------------
+xmp1  g     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ Vov ~ 0.5 V keeps the branch ratio within ~0.7 %
+xmp2  pg    pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn1  g     g     a     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 400 um2, offset ~ 1 % of V_T ln(8)
+xmn2  pg    g     b     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* branch a, one emitter
+xq1   vssa  vssa  a     sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr1a1  a    r1a1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a2  r1a1 r1a2  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a3  r1a2 r1a3  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a4  r1a3 r1a4  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a5  r1a4 r1a5  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a6  r1a5 r1a6  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a7  r1a6 r1a7  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a8  r1a7 r1a8  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a9  r1a8 r1a9  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a10 r1a9 r1a10 vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a11 r1a10 vssa vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+
+* branch b, eight emitters behind R2
+xq2a  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr2    b    e2    vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b1  b    r1b1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b2  r1b1 r1b2  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b3  r1b2 r1b3  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b4  r1b3 r1b4  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b5  r1b4 r1b5  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b6  r1b5 r1b6  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b7  r1b6 r1b7  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b8  r1b7 r1b8  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b9  r1b8 r1b9  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b10 r1b9 r1b10 vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b11 r1b10 vssa vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* The pull-up is four long devices in series, because the kit's models stop
+* at L = 20 um and one device would draw more than the core.
+xms1a u1    vssa  vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ weak pull-up, ~0.4 uA
+xms1b u2    vssa  u1    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xms1c u3    vssa  u2    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xms1d su    vssa  u3    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xms2  su    d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 x the copy, releases above ~0.1 of the core current
+xms3  pg    su    g     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up device, off in operation
+
+* ------------------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------------------
+xmp3  d     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ copy of the core current
+xmd   d     d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ same density as the DAC sink units
+xmon  outn  d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1:1, NMOS-pair DAC
+xmop  outp  d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.08 l=20 ad=0.6 as=0.6 pd=4.74 ps=4.74  $ 1.04:1, since the PMOS pair has the lower n
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cw1   g     vssa  5f
+cw2   pg    vssa  5f
+cw3   a     vssa  10f
+cw4   b     vssa  10f
+cw5   d     vssa  5f
+cw6   su    vssa  2f
+.ends trim_reference
