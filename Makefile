@@ -24,8 +24,8 @@ gmid:
 
 blocks:
 	mkdir -p build/blocks
-	cd benches/blocks && for deck in trim_dac.sp trim_dac_ss_cold.sp trim_dac_ff_hot.sp \
-	  trim_dac_sf_hot.sp trim_dac_fs_hot.sp trim_dac_mismatch.sp; do \
+	cd benches/blocks && for deck in trim_block_tt.sp trim_block_ss_cold.sp trim_block_ff_hot.sp \
+	  trim_block_sf_hot.sp trim_block_fs_hot.sp trim_block_mismatch.sp; do \
 	  ngspice -b $$deck > ../../build/blocks/$${deck%.sp}.log 2>&1 || exit 1; \
 	done
 

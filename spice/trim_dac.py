@@ -89,19 +89,20 @@ def netlist(kind):
     ]
 
     lines += title("Unit mirrors")
-    lines.append(f"* iref is sunk by trim_reference, {DIODE_UNITS} source units")
-    lines += group("xsource_diode", DIODE_UNITS, source, "iref", "iref",
-                   reason="L = 20 for about 1 % unit matching at 90 nA")
-    lines += ["", f"* copy into the sink diode, {DIODE_UNITS} units each"]
-    lines += group("xsource_copy", DIODE_UNITS, source, "nref", "iref", reason="unit")
-    lines += group("xsink_diode", DIODE_UNITS, sink, "nref", "nref",
-                   reason="L = 20 for about 1 % unit matching at 90 nA")
+    lines.append(f"* iref is sourced by trim_reference, {DIODE_UNITS} sink units")
+    lines += group("xsink_diode", DIODE_UNITS, sink, "iref", "iref",
+                   reason="L = 20 for about 1 % unit matching at 80 nA")
+    lines += ["", f"* copy into the source diode, {DIODE_UNITS} units each"]
+    lines += group("xsink_copy", DIODE_UNITS, sink, "pref", "iref", reason="unit")
+    lines += group("xsource_diode", DIODE_UNITS, source, "pref", "pref",
+                   reason="L = 20 for about 1 % unit matching at 80 nA")
+    lines.append("")
 
     # outa takes the coded sinks and the fixed sources, outb the opposite
     lines += title("Coded sinks into outa")
     for bit in reversed(range(BITS)):
         lines += [f"* bit {bit}"]
-        lines += group(f"xsink{bit}", 2**bit, sink, f"sink{bit}", "nref", reason="unit")
+        lines += group(f"xsink{bit}", 2**bit, sink, f"sink{bit}", "iref", reason="unit")
         lines += group(f"xsink_on{bit}", 2**bit, device, "outa", f"d{bit}", f"sink{bit}",
                        "vssa", NMOS, NMOS_SWITCH_W, SWITCH_L,
                        reason="one switch a unit, drop well under 50 mV")
@@ -110,7 +111,7 @@ def netlist(kind):
                        reason="one switch a unit, drop well under 50 mV")
         lines.append("")
     lines += [f"* fixed, {FIXED_UNITS} units into outb"]
-    lines += group("xsink_fixed", FIXED_UNITS, sink, "sink_fixed", "nref", reason="unit")
+    lines += group("xsink_fixed", FIXED_UNITS, sink, "sink_fixed", "iref", reason="unit")
     lines += group("xsink_on_fixed", FIXED_UNITS, device, "outb", "vdda", "sink_fixed",
                    "vssa", NMOS, NMOS_SWITCH_W, SWITCH_L,
                    reason="always on, keeps the unit drains alike")
@@ -118,7 +119,7 @@ def netlist(kind):
     lines += title("Coded sources into outb")
     for bit in reversed(range(BITS)):
         lines += [f"* bit {bit}"]
-        lines += group(f"xsource{bit}", 2**bit, source, f"source{bit}", "iref", reason="unit")
+        lines += group(f"xsource{bit}", 2**bit, source, f"source{bit}", "pref", reason="unit")
         lines += group(f"xsource_on{bit}", 2**bit, device, "outb", f"d{bit}_b", f"source{bit}",
                        "vdda", PMOS, PMOS_SWITCH_W, SWITCH_L,
                        reason="one switch a unit, drop well under 50 mV")
@@ -127,7 +128,7 @@ def netlist(kind):
                        reason="one switch a unit, drop well under 50 mV")
         lines.append("")
     lines += [f"* fixed, {FIXED_UNITS} units into outa"]
-    lines += group("xsource_fixed", FIXED_UNITS, source, "source_fixed", "iref", reason="unit")
+    lines += group("xsource_fixed", FIXED_UNITS, source, "source_fixed", "pref", reason="unit")
     lines += group("xsource_on_fixed", FIXED_UNITS, device, "outa", "vssa", "source_fixed",
                    "vdda", PMOS, PMOS_SWITCH_W, SWITCH_L,
                    reason="always on, keeps the unit drains alike")
@@ -143,7 +144,7 @@ def netlist(kind):
     lines += [
         f"* {number(WIRE_FF_PER_UM)} fF per um of route",
         capacitor("iref", 300),
-        capacitor("nref", 300),
+        capacitor("pref", 300),
         capacitor("outa", 120),
         capacitor("outb", 120),
     ]

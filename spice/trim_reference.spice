@@ -2,11 +2,16 @@
 * trim_reference.spice: temperature-flat unit current for the trim DACs
 * ==============================================================================
 * The core is a current-mode bandgap whose two branches are held at equal
-* voltages by a matched NMOS pair at equal currents, so each branch carries
-* V_BE/R1 + V_T ln(8)/R2 = V0/R1 with V0 near 1.3 V. R1 is 11 segments and R2
-* one segment of the same res_high_po, so the DAC unit follows V0/R like the
-* pair degeneration it drives. segment_length is the one value that sets the
-* trim step (step proportional to R_deg / segment_length).
+* voltages by a matched NMOS pair at equal currents, so branch b carries
+* V_BE/R1 + V_T ln(8)/R2 = V0/R1 with V0 near 1.28 V. R1 is 11 segments and
+* R2 one segment of the same res_high_po, so the DAC unit follows V0/R like
+* the pair degeneration it drives. segment_length is the one value that sets
+* the trim step, which goes as R_deg / segment_length.
+*
+* Branch a has a twelfth segment. With equal resistors the core has a second
+* state at about 0.2 V, where both PNPs are off and the loop gain is exactly
+* one, and mismatch samples settled there once the start-up let go. The extra
+* segment raises the loop gain above one until the PNPs conduct.
 
 .subckt trim_reference vdda vssa outn outp
 .param segment_length = 576
@@ -14,12 +19,16 @@
 * ------------------------------------------------------------------------------
 * Bandgap core
 * ------------------------------------------------------------------------------
-xmp1  g     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ Vov ~ 0.5 V keeps the branch ratio within ~0.7 %
-xmp2  pg    pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn1  g     g     a     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 400 um2, offset ~ 1 % of V_T ln(8)
-xmn2  pg    g     b     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Each PMOS is two devices in series, an L of 40 um that the kit's models
+* cannot take in one device, so the branch ratio matches to about 0.3 %.
+xmp1a g     pg    p1    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ Vov ~ 0.7 V at 0.6 uA
+xmp1b p1    pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp2a pg    pg    p2    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp2b p2    pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn1  g     g     a     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 1600 um2, offset ~ 0.5 % of V_T ln(8)
+xmn2  pg    g     b     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* branch a, one emitter
+* branch a, one emitter, R1 and one segment
 xq1   vssa  vssa  a     sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr1a1  a    r1a1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a2  r1a1 r1a2  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
@@ -31,7 +40,8 @@ xr1a7  r1a6 r1a7  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a8  r1a7 r1a8  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a9  r1a8 r1a9  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a10 r1a9 r1a10 vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
-xr1a11 r1a10 vssa vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a11 r1a10 r1a11 vssa sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a12 r1a11 vssa vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 
 * branch b, eight emitters behind R2
 xq2a  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -64,16 +74,19 @@ xms1a u1    vssa  vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as
 xms1b u2    vssa  u1    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xms1c u3    vssa  u2    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xms1d su    vssa  u3    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xms2  su    d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 x the copy, releases above ~0.1 of the core current
+xmp3  d     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the core current, start-up sense only
+xmd   d     d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2  su    d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 x the copy, releases above ~0.15 of the core current
 xms3  pg    su    g     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up device, off in operation
 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-xmp3  d     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ copy of the core current
-xmd   d     d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ same density as the DAC sink units
-xmon  outn  d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1:1, NMOS-pair DAC
-xmop  outp  d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.08 l=20 ad=0.6 as=0.6 pd=4.74 ps=4.74  $ 1.04:1, since the PMOS pair has the lower n
+* stacked like the core PMOS, each into the sink diode of its DAC
+xmona outn  pg    on1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1, NMOS-pair DAC
+xmonb on1   pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmopa outp  pg    op1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9   $ 1.04:1, since the PMOS pair has the lower n
+xmopb op1   pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
 
 * ------------------------------------------------------------------------------
 * Wire estimates

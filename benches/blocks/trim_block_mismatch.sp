@@ -49,25 +49,6 @@ let code = 0
 let seed = 0
 
 * ------------------------------------------------------------------------------
-* Nominal unit, without mismatch
-* ------------------------------------------------------------------------------
-alterparam MC_MM_SWITCH = 0
-reset
-foreach code 0 31
-  alter vcode dc = $code
-  op
-  let into_a_n[$code] = i(vouta_n) * nano
-  let into_b_n[$code] = i(voutb_n) * nano
-  let into_a_p[$code] = i(vouta_p) * nano
-  let into_b_p[$code] = i(voutb_p) * nano
-  destroy
-end
-let nominal_n = ((into_b_n[31] - into_a_n[31]) - (into_b_n[0] - into_a_n[0])) / 62
-let nominal_p = ((into_b_p[31] - into_a_p[31]) - (into_b_p[0] - into_a_p[0])) / 62
-echo "n_nominal_unit_na = $&nominal_n"
-echo "p_nominal_unit_na = $&nominal_p"
-
-* ------------------------------------------------------------------------------
 * Seeds
 * ------------------------------------------------------------------------------
 * Every seed is drawn with setseed and the netlist is read again with
@@ -99,6 +80,26 @@ while seed <= seeds
   end
   let seed = seed + 1
 end
+
+* ------------------------------------------------------------------------------
+* Nominal unit, without mismatch
+* ------------------------------------------------------------------------------
+* Taken after the seeds, because mc_source keeps a switch set by alterparam.
+alterparam MC_MM_SWITCH = 0
+reset
+foreach code 0 31
+  alter vcode dc = $code
+  op
+  let into_a_n[$code] = i(vouta_n) * nano
+  let into_b_n[$code] = i(voutb_n) * nano
+  let into_a_p[$code] = i(vouta_p) * nano
+  let into_b_p[$code] = i(voutb_p) * nano
+  destroy
+end
+let nominal_n = ((into_b_n[31] - into_a_n[31]) - (into_b_n[0] - into_a_n[0])) / 62
+let nominal_p = ((into_b_p[31] - into_a_p[31]) - (into_b_p[0] - into_a_p[0])) / 62
+echo "n_nominal_unit_na = $&nominal_n"
+echo "p_nominal_unit_na = $&nominal_p"
 
 * ------------------------------------------------------------------------------
 * Spread
