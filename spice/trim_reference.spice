@@ -3,18 +3,20 @@
 * ==============================================================================
 * The core is a current-mode bandgap whose two branches are held at equal
 * voltages by a matched NMOS pair at equal currents, so branch b carries
-* V_BE/R1 + V_T ln(8)/R2 = V0/R1 with V0 near 1.28 V. R1 is 11 segments and
+* V_BE/R1 + V_T ln(8)/R2 = V0/R1 with V0 near 1.31 V. R1 is 11 segments and
 * R2 one segment of the same res_high_po, so the DAC unit follows V0/R like
 * the pair degeneration it drives. segment_length is the one value that sets
 * the trim step, which goes as R_deg / segment_length.
 *
-* Branch a has a twelfth segment. With equal resistors the core has a second
-* state at about 0.2 V, where both PNPs are off and the loop gain is exactly
-* one, and mismatch samples settled there once the start-up let go. The extra
-* segment raises the loop gain above one until the PNPs conduct.
+* Branch a has three more segments than branch b. With equal resistors the
+* core has a second state at about 0.2 V, where both PNPs are off and the
+* loop gain is exactly one, and mismatch samples settled there once the
+* start-up let go. One extra segment left a supply ramp waiting there for up
+* to 0.1 ms after its end at ss_cold, and three start every corner before the
+* ramp ends.
 
 .subckt trim_reference vdda vssa outn outp
-.param segment_length = 576
+.param segment_length = 592
 
 * ------------------------------------------------------------------------------
 * Bandgap core
@@ -28,9 +30,9 @@ xmp2b p2    pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=20 ad=1.16 as=
 xmn1  g     g     a     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 1600 um2, offset ~ 0.5 % of V_T ln(8)
 xmn2  pg    g     b     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* branch a, one emitter, R1 and one segment
-xq1   vssa  vssa  a     sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr1a1  a    r1a1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+* branch a, one emitter, R1 and three segments
+xq1   vssa  vssa  a     sky130_fd_pr__pnp_05v5_W3p40L3p40  $ larger emitter of the kit, less spread of V_BE
+xr1a1  a    r1a1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}  $ w = 1 like the bias resistor, about 190 kOhm a segment
 xr1a2  r1a1 r1a2  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a3  r1a2 r1a3  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a4  r1a3 r1a4  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
@@ -41,10 +43,12 @@ xr1a8  r1a7 r1a8  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a9  r1a8 r1a9  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a10 r1a9 r1a10 vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1a11 r1a10 r1a11 vssa sky130_fd_pr__res_high_po w=1 l={segment_length}
-xr1a12 r1a11 vssa vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a12 r1a11 r1a12 vssa sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a13 r1a12 r1a13 vssa sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1a14 r1a13 vssa vssa sky130_fd_pr__res_high_po w=1 l={segment_length}
 
 * branch b, eight emitters behind R2
-xq2a  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40  $ 1:8, a 3 x 3 array around xq1
 xq2b  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2c  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2d  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -52,7 +56,7 @@ xq2e  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2f  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr2    b    e2    vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr2    b    e2    vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}  $ R1/R2 = 11 cancels the V_BE slope
 xr1b1  b    r1b1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1b2  r1b1 r1b2  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1b3  r1b2 r1b3  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
@@ -76,7 +80,7 @@ xms1c u3    vssa  u2    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as
 xms1d su    vssa  u3    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmp3  d     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the core current, start-up sense only
 xmd   d     d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2  su    d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 x the copy, releases above ~0.15 of the core current
+xms2  su    d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x the copy, releases above ~0.35 of the core current
 xms3  pg    su    g     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up device, off in operation
 
 * ------------------------------------------------------------------------------
