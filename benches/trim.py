@@ -59,7 +59,7 @@ def run_session(directory):
     result = subprocess.run(["ngspice", "-b", top.name], cwd=directory, env=environment,
                             capture_output=True, text=True)
     (directory / "trim_run.log").write_text(result.stdout + result.stderr)
-    return result.returncode, parse(result.stdout), result.stderr
+    return result.returncode, parse(result.stdout), result.stdout + result.stderr
 
 
 # ------------------------------------------------------------------------------
@@ -111,16 +111,22 @@ def report(values, names):
             print(f"{name} = {values[name]:.6g}")
 
 
+def refusal(log):
+    for line in log.splitlines():
+        if line.startswith("trim: error"):
+            return line
+    return None
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
-    status, values, errors = run_session(directory)
+    status, values, log = run_session(directory)
     report(values, MEASURED)
 
     # a refused sample still shows its offsets, then fails
-    if values.get("trim_refused"):
-        message = [line for line in errors.splitlines() if line.startswith("trim:")]
-        print("trim bench: the trim routine refused this sample: "
-              + (message[0] if message else "no reason given"), file=sys.stderr)
+    message = refusal(log)
+    if message:
+        print(f"trim bench: the trim routine refused this sample: {message}", file=sys.stderr)
         return 1
     if status != 0:
         print(f"trim bench: ngspice exited with {status}", file=sys.stderr)

@@ -54,8 +54,6 @@ let vos_n = vector(1)
 let vos_p = vector(1)
 let out_n = vector(1)
 let out_p = vector(1)
-let code_n = -1
-let code_p = -1
 let found_n = vector(1)
 let found_p = vector(1)
 let trimmed_n = vector(1)
@@ -158,7 +156,7 @@ echo "out_shift_p_mv = $&out_p"
 * Trim routine
 * ------------------------------------------------------------------------------
 * The routine writes codes.cir only when it accepts the sample, so a refused
-* sample keeps the codes at -1 and stops here.
+* sample ends the session at source and benches/trim.py reports the refusal.
 echo "vos_n_mv = $&vos_n" > measured.txt
 echo "vos_p_mv = $&vos_p" >> measured.txt
 echo "step_n_mv = $&nominal_n" >> measured.txt
@@ -168,10 +166,6 @@ source codes.cir
 setcirc 2
 let found_n[0] = code_n
 let found_p[0] = code_p
-if found_n < 0
-  echo "trim_refused = 1"
-  quit 1
-end
 echo "code_n = $&found_n"
 echo "code_p = $&found_p"
 alterparam code_n = $&found_n

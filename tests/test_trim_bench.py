@@ -129,11 +129,12 @@ def test_garbled_session_cannot_give_figures():
 
 def test_refused_sample_prints_offsets_and_fails(monkeypatch, tmp_path, capsys):
     measured = {name: sample()[name] for name in bench.MEASURED}
-    measured["trim_refused"] = 1.0
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setattr(bench, "run_session", lambda directory: (
-        1, measured, "trim: error: NMOS pair offset vos_n_mv = 12 mV is outside the trim span\n"))
+        1, measured, "untrimmed_n_mv = -4.2\n"
+                     "trim: error: NMOS pair offset vos_n_mv = 12 mV is outside the trim span\n"
+                     "ERROR: fatal error in ngspice, exit(1)\n"))
     assert bench.main() == 1
     output = capsys.readouterr()
     assert "untrimmed_n_mv = -4.2" in output.out
@@ -141,12 +142,20 @@ def test_refused_sample_prints_offsets_and_fails(monkeypatch, tmp_path, capsys):
     assert "outside the trim span" in output.err
 
 
+def test_failed_session_without_refusal_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setattr(bench, "run_session", lambda directory: (1, sample(), "Error: singular matrix\n"))
+    assert bench.main() == 1
+    assert "ngspice exited with 1" in capsys.readouterr().err
+
+
 def test_accepted_sample_prints_figures(monkeypatch, tmp_path, capsys):
     values = sample()
     values.update(steps(n_hot=0.676))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    monkeypatch.setattr(bench, "run_session", lambda directory: (0, values, ""))
+    monkeypatch.setattr(bench, "run_session", lambda directory: (0, values, "code_n = 22\n"))
     assert bench.main() == 0
     output = capsys.readouterr().out
     assert "vos_trimmed_mv = 0.3" in output
