@@ -60,7 +60,7 @@ signoff: netlists
 # offset share of each matched group at tt, outside CI
 KIT        ?= $(PDK_ROOT)/sky130A/libs.tech/combined
 OFFSET_DIR := build/offset_budget
-CELLS      := bias input_core input_bias trim_dac_n trim_dac_p output_stage opamp_rrio
+CELLS      := bias input_core input_bias trim_reference trim_dac_n trim_dac_p output_stage opamp_rrio
 
 offset-budget:
 	mkdir -p $(OFFSET_DIR)

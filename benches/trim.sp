@@ -9,7 +9,7 @@
 
 vdd   vdda  0     {vdd}
 vmid  mid   0     {vdd/2}
-vcm   cm    0     {vdd/2}
+vcm   cm    0     dc {vdd/2} pwl(0 0 20u 0 1.02m {vdd})
 rsp   cm    inp   1k
 xdut  vdda  0 inp inn out tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 opamp_rrio
 rl    out   mid   50k
@@ -185,10 +185,16 @@ echo "trimmed_n_mv = $&trimmed_n"
 echo "trimmed_p_mv = $&trimmed_p"
 
 * common-mode sweep
-let cm_step = vsup/166
-dc vcm 0 $&vsup $&cm_step
+* A slow transient ramp of the common mode takes the place of a dc sweep,
+* which needed gmin stepping at every point, took minutes a sample, and read
+* up to 0.9 mV away from the operating points at its own end points. The
+* output stays at VDDA/2 during the ramp, so it adds no slewing error.
+save inp inn out
+tran 0.5u 1.02m 0 0.5u
 let vos_sweep = 1000*(v(inp) - v(inn))
-let vos_span[0] = vecmax(vos_sweep) - vecmin(vos_sweep)
+meas tran sweep_high max vos_sweep from=25u to=1.02m
+meas tran sweep_low min vos_sweep from=25u to=1.02m
+let vos_span[0] = sweep_high - sweep_low
 echo "sweep_span_mv = $&vos_span"
 
 * ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@
 * ramp ends.
 
 .subckt trim_reference vdda vssa outn outp
-.param segment_length = 592
+.param segment_length = 421
 
 * ------------------------------------------------------------------------------
 * Bandgap core

@@ -65,3 +65,67 @@ The first continuation left the mid point without a clamp. At `ss_cold` and 3.3 
 ## 16. Trim references slowed large steps
 
 A follower stepping between 0.15 V and VDDA - 0.15 V with both codes at 00000 settled to 1 mV in 2.34 us at tt and 2.87 us at `sf_hot`, and the output moved again by up to 14.5 mV after it had first settled. The DAC reference gates carried 63 devices of W/L = 2/18 um (4.8 pF) fed by the 1/8 pair-current replicas at about 1.1 uA. At each handover the replica current switched between zero and its full value, the gate slewed about 0.2 V and settled with a time constant of 0.32 us. The L = 8 um replica gates also loaded the off-going 1:3 mirror gates, which drifted for more than 7 us. With the DAC reference currents held fixed in a scratch copy, the same bench read 0.68 us at tt and 0.56 us at `ss_cold`. The replicas were removed, and the DACs take a static unit current from their own reference (note 17).
+
+## 17. The trim reference rested in a low state
+
+The trim unit current now comes from `trim_reference`, a current-mode bandgap with the kit's `pnp_05v5` (1:8), whose branch b carries V_BE/R1 + V_T ln 8/R2 = V0/R1 with V0 near 1.31 V. With equal R1 in both branches the core also has a state near 0.2 V with both PNPs off and a loop gain of exactly one. The first 25-seed block run gave a spread of 42 % in V0, and three of eight seeds checked sat in that state after the start-up let go at about 7 % of the nominal current. One extra segment in branch a made every seed start, but the escape was so slow that the reference had not started by the end of a 1 ms ramp at any corner (ratio 0.0002 to 0.15). Branch a now has three extra segments, and the start-up senses a copy at twice the current, so it lets go at about 35 %. Every corner starts between 0.68 ms and 0.92 ms into the ramp, and V0 stays within 1 % of its 27 C value from -40 C to 125 C.
+
+## 18. Spread of the reference output
+
+With single devices in the core mirrors and an extra mirror stage towards the DACs, 10 seeds gave a spread of about 2 % in the reference output, too much for a step error of 1.5 % (sigma). The NMOS pair of the core went from 40/10 to 80/20, each PMOS mirror became two l = 20 um devices in series (the kit's models stop at l = 20 um), and the DACs are fed straight from the PMOS stacks. The step error of reference and DAC over 25 seeds is now 0.96 % (NMOS pair) and 1.09 % (PMOS pair), from `benches/blocks/trim_block_mismatch.sp`.
+
+## 19. Over-temperature misses come from the raw offset
+
+With the codes held, 4 of 28 trimmed samples of the first 30-sample run with the new DACs read 2.02 mV to 2.62 mV at 125 C on the first-cut summing circuit, each with 12 to 14 steps of correction, while the nominal step moved by 0.72 % at most. The offset of the untrimmed circuit itself drifts, and the trim step cannot follow it. The summing-circuit share was lowered afterwards (notes 21 to 25).
+
+## 20. Trim bench results lost at reset
+
+Result vectors created after an `op` were lost at `reset`, and a sample refused by the trim routine stopped ngspice at `source codes.cir` before the deck could report it. The vectors are now created in the const plot before the first analysis, and `benches/trim.py` reads the routine's error line, prints the figures measured for that sample and exits non-zero.
+
+## 21. Longer pairs ran out of drain headroom at ff_hot
+
+The pairs were first given twice their area at the same W/L (L = 2.8 um and 2.9 um). At `ff_hot` the NMOS pair's saturation voltage rose from 0.25 V to 0.32 V, and with the cascode stacks of note 22 it went into triode at the VDDA end (Vds 0.13 V), where the output sat at 2.88 V instead of 1.80 V. The pairs are now L = 2 um at twice the width (NMOS 56/2, PMOS 115/2), with a saturation voltage of 0.18 V.
+
+## 22. Replica resistors stacked the fold nodes too far from the rails
+
+Each cascode-bias stack repeats the new fold and mirror degeneration drop in a resistor. On the old triode devices this put the top fold node 1.04 V below VDDA and the bottom fold node at 1.15 V to 1.30 V at `ff_hot`, and the PMOS pair went into triode at 0 V (Vds 0.12 V). The triode devices were widened (2.5/2 and 6.5/2) and the cascodes and their replicas were made wider (36/1 and 90/1, replicas at the same density), so their V_GS moves less between 10 uA and 30 uA.
+
+## 23. Lighter degeneration with larger pairs cost phase margin
+
+With 1.7 kOhm of pair degeneration, the doubled pairs and a 3 pF Miller capacitor, the UGF rose to 7.24 MHz and the phase margin fell to 59.9 deg at tt and 56.2 deg at `ff_hot`. Cc is now about 3.7 pF (43 um by 43 um), which brings the UGF back near 6 MHz.
+
+## 24. A large top mirror put its pole below 5 UGF
+
+A top mirror of 240/2 (480 um2) gave 68.9 deg at tt against 74.2 deg for 120/2. At 200/2 with 2.5 kOhm of degeneration the mirror pole at 10 uA was 24.2 MHz, and narrower cascodes lowered it further to 20.5 MHz because the fold-node pole joins it. The mirror is now 200/1.5 with 3.16 kOhm a side (two parallel `res_high_po_5p73` cells of l = 110), and its pole at 10 uA is 31.8 MHz at tt, 5.4 times the UGF. Its mismatch share is 1.14 mV at VDDA against 4.51 mV before.
+
+## 25. Pair degeneration trades flatness between tt and ff_hot
+
+With 2.6 kOhm a side the UGF flatness read 10.0 % at tt but 17.3 % at `ff_hot`, where both ends fell 13 % to 17 % below mid-supply, and the top-mirror share rose to 1.28 mV. With 1.7 kOhm tt read about 15 %. The pair degeneration is now 2.12 kOhm a side, built from four `res_high_po_5p73` cells of l = 36 (two in parallel, in series with two more) in common-centroid order, and the flatness reads 13.2 % at tt and 14.1 % at `ff_hot` (note 13 was the first attempt on the `ff_hot` flatness, this the second).
+
+## 26. Trim step after the new degeneration
+
+The DACs were sized with 2.98 kOhm of pair degeneration, so the 2.12 kOhm of note 25 shrank both steps to about 0.46 mV. The step goes as R_deg over the reference's segment length, and `segment_length` in `trim_reference` went from 592 um to 421 um. Without mismatch the trim bench then read 0.652 mV (NMOS pair) and 0.649 mV (PMOS pair) at 27 C, 0.649 mV and 0.648 mV at -40 C, and 0.654 mV and 0.645 mV at 125 C, a drift of 0.59 % at most (`signoff sim signoff/opamp_rrio.toml trim --corner tt --samples 0`).
+
+## 27. The trim bench's dc sweep
+
+The common-mode sweep of the trim bench was a `dc` sweep of 166 points. With the simulator settings that `signoff` gives every run, each point needed gmin stepping, the sweep took about 270 s of a sample's 290 s, and its end points read up to 0.9 mV away from operating points taken at the same common mode in the same session (sample 1: 0.73 mV against -0.18 mV at VDDA). A transient ramp of the common mode over 1 ms agrees with those operating points to within 1 uV at both ends and takes about 8 s. The output stays at VDDA/2 throughout, so the ramp adds no slewing error. The bench now uses the ramp.
+
+## 28. Offset budget
+
+`make offset-budget` steps one device of each matched group by 1 mV through its `delvto` instance parameter (one resistor cell by 1 % of its body resistance) with the output held at VDDA/2, and weights each sensitivity by the kit's mismatch of that group. The run on the design of notes 21 to 26 at tt gave the table below, in mV of input offset (sigma) at each common mode.
+
+| Group | 0 V | VDDA/2 | VDDA |
+|---|---|---|---|
+| NMOS pair (`xmn1`, `xmn2`) | 0 | 0.571 | 1.101 |
+| PMOS pair (`xmp1`, `xmp2`) | 1.149 | 0.549 | 0 |
+| Bottom fold sources (`xmfa`, `xmfb`) | 0.644 | 0.657 | 0.607 |
+| Top mirror (`xmta`, `xmtb`) | 0.745 | 1.125 | 1.137 |
+| Bottom cascodes | 0.047 | 0.081 | 0.085 |
+| Top cascodes | 0.009 | 0.022 | 0.070 |
+| NMOS pair degeneration | 0 | 0.009 | 0.066 |
+| PMOS pair degeneration | 0.065 | 0.008 | 0 |
+| Fold degeneration | 0.214 | 0.223 | 0.208 |
+| Top mirror degeneration | 0.031 | 0.130 | 0.214 |
+| Total | 1.531 | 1.548 | 1.726 |
+
+The first cut read 2.94 mV, 3.77 mV and 5.07 mV with the same bench, of which the top mirror took 1.47 mV, 3.19 mV and 4.51 mV.
