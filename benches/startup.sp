@@ -25,17 +25,19 @@ clb   outb  0     10p
 .control
 set num_threads=1
 
-* The default gmin of 1e-12 S across every junction is leakage enough to start
-* a beta multiplier with no start-up device at all, so it is lowered towards
-* the junction leakage of the kit.
-option gmin=1e-15
-
 * trim reference at its operating point, from the voltage across R2
+* The operating point is taken at the default gmin, because at 1e-15 S it
+* fell back to a transient at ss_cold and landed on the zero-current state.
 let ptat_op_a = vector(1)
 let ptat_op_b = vector(1)
 op
 let ptat_op_a[0] = v(xa.xtref.b) - v(xa.xtref.e2)
 let ptat_op_b[0] = v(xb.xtref.b) - v(xb.xtref.e2)
+
+* The default gmin of 1e-12 S across every junction is leakage enough to start
+* a beta multiplier with no start-up device at all, so it is lowered towards
+* the junction leakage of the kit.
+option gmin=1e-15
 
 save srclo srchi outa outb xa.xbias.ns xb.xbias.ns xa.xtref.b xa.xtref.e2 xb.xtref.b xb.xtref.e2
 tran 1u 1.2m 0 2u uic
@@ -68,6 +70,10 @@ if abs(ratio_b - 1) > abs(ratio_a - 1)
 end
 let ptat_mv = 1000*ptat_op_a
 echo "trim_reference_op_mv = $&ptat_mv"
-echo "trim_reference_ratio = $&ratio"
+if ptat_mv > 10
+  echo "trim_reference_ratio = $&ratio"
+else
+  echo "ERROR: the operating point found the trim reference without current, no ratio"
+end
 .endc
 .end
