@@ -16,7 +16,7 @@ Each pair has its own 5-bit push-pull trim DAC, which sinks current from one deg
             |  switches, 1:3 mirrors |        |                          |
             |  guard, cross inhibit  |        |                          |
             |      |   |             |        |                          |
-            |  pair sources <-- trim_dac_n  trim_dac_p <-- trim_reference  |
+            |  pair sources <-- trim_dac_n  trim_dac_p <-- trim_reference |
             |                        ^        ^                          |
             |            trimn4..0 --+        +-- trimp4..0              |
             |                                                            |
@@ -30,7 +30,7 @@ The SPICE is hand-written, one subcircuit a file under `spice/`, except the two 
 
 | Block | File | Contents |
 |---|---|---|
-| `bias` | `spice/bias.spice` | beta multiplier with `res_high_po`, start-up, three 10 uA outputs |
+| `bias` | `spice/bias.spice` | beta multiplier with `res_high_po`, start-up, three 10 uA and two 5 uA outputs |
 | `input_core` | `spice/input_core.spice` | both pairs with their degeneration, switches, 1:3 mirrors, summing circuit |
 | `input_bias` | `spice/input_bias.spice` | switch references, guard, cross inhibit, cascode bias |
 | `trim_reference` | `spice/trim_reference.spice` | unit current V0/R from a PNP current-mode bandgap, own start-up, one output for each DAC |
@@ -54,46 +54,60 @@ Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/`
 
 ## 4. Results
 
-The table below gives each row of the specification with its worst figure over the five corners of `signoff/opamp_rrio.limits.toml`, from the `signoff run signoff/opamp_rrio.toml` inside the clean-clone `.ci/run` of section 5, on the schematic (kind models, no layout extracted yet). Rows marked pending are listed with their reasons in `signoff/pending`.
+The table below gives each row with its worst figure over the five corners of `signoff/opamp_rrio.limits.toml` and the corner or sample where it occurs. The figures come from the `signoff run signoff/opamp_rrio.toml` inside the clean-clone `.ci/run` of section 5, on the schematic (kind models). No layout is extracted yet, so the three rows that the specification sets on the extracted core are met on the schematic only and stay listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `ugf_flatness` | <= 20 % | 9.7 % at tt, 22.6 % at ff_hot | schematic | pending |
-| `ugf_min` | >= 3 MHz | 4.14 MHz at sf_hot | schematic | pending (no figure at ss_cold) |
-| `phase_margin` | >= 55 deg | 74.1 deg at ff_hot (3.0 V) | schematic | pending (no figure at ss_cold) |
-| `dc_gain` | >= 75 dB | 75.1 dB at ff_hot | schematic | pending (no figure at ss_cold) |
-| `offset_untrimmed` | reported | 9.66 mV over 29 samples | tt | stretch |
-| `offset_trimmed` | <= 0.5 mV | 1.18 mV | tt, 29 of 30 samples | pending |
-| `offset_over_temperature` | <= 2.0 mV | 5.3 mV | tt, 29 of 30 samples | pending |
-| `cmrr_trimmed` | >= 70 dB, stretch | 59.4 dB | tt | stretch |
-| `swing_low` | <= 150 mV | 35.9 mV at sf_hot | schematic | met |
-| `swing_high` | <= 150 mV | 40.0 mV at ff_hot | schematic | met |
-| `supply_current` | <= 400 uA | 333.6 uA | tt | met |
-| `follower` | <= 5 mV | 0.51 mV at ff_hot (0.15 mV at tt) | schematic | met |
-| `settling` | <= 1.0 us | 0.41 us | tt | met |
-| `startup` | <= 10 mV | 0.22 mV at ff_hot | schematic | met |
+| `ugf_flatness` | <= 20 % | 14.4 % | ff_hot | met on the schematic, extracted core pending |
+| `ugf_min` | >= 3 MHz | 4.56 MHz | sf_hot | met on the schematic, extracted core pending |
+| `phase_margin` | >= 55 deg | 67.5 deg | ss_cold | met on the schematic, extracted core pending |
+| `dc_gain` | >= 75 dB | 86.4 dB | ff_hot | met |
+| `offset_untrimmed` | reported | 4.12 mV | tt, sample 1 of 30 | reported |
+| `offset_trimmed` | <= 0.5 mV | 0.335 mV | tt, sample 8 of 30 | met |
+| `offset_over_temperature` | <= 2.0 mV | 0.655 mV | tt, sample 19 of 30 | met |
+| `cmrr_trimmed` | >= 70 dB, stretch | 72.3 dB | tt, sample 10 of 30 | met |
+| `swing_low` | <= 150 mV | 35.9 mV | sf_hot | met |
+| `swing_high` | <= 150 mV | 40.0 mV | ff_hot | met |
+| `supply_current` | <= 400 uA | 357.9 uA | tt | met |
+| `follower` | <= 5 mV | 0.140 mV | sf_hot | met |
+| `settling` | <= 1.0 us | 0.341 us | tt | met |
+| `startup` | <= 10 mV | 0.168 mV | ff_hot | met |
 | `model_agreement` | <= 15 % | no model yet | | pending |
-| `no_latch` (project) | <= 1.2 x | 0.38 x at sf_hot | schematic | met |
-| `no_switch_overlap` (project) | <= 0.1 x | 0.009 x at fs_hot | schematic | met |
-| `ugf_flatness_3v0` (project) | <= 20 % | 22.4 % at ff 125 C 3.0 V | schematic | pending |
+| `no_latch` (project) | <= 1.2 x | 0.335 x | ss_cold | met |
+| `no_switch_overlap` (project) | <= 0.1 x | 0.0067 x | fs_hot | met |
+| `ugf_flatness_3v0` (project) | <= 20 % | 14.1 % | ff_hot at 3.0 V | met |
+| `large_step` (project) | <= 1.5 us | 0.865 us | sf_hot | met |
+| `trim_reference_start` (project) | 0.9 x to 1.1 x | 1.000 x | every corner | met |
+| `trim_step_drift` (project) | <= 10 % | 0.59 % | tt | met |
 
-The planted fault `no_startup` fails `startup` at `ss_cold`. The fault `mirror_one_to_one` fails `ugf_flatness` at tt (30.4 %), but it is pending because the row also fails without it.
+Without mismatch the trim steps are 0.652 mV (NMOS pair) and 0.649 mV (PMOS pair) at 27 C. The untrimmed offset has a sigma of 1.78 mV at the VDDA end and 1.37 mV at the 0 V end over the 30 samples. The planted faults `mirror_one_to_one`, `no_startup` and `trim_reference_no_startup` fail `ugf_flatness`, `startup` and `trim_reference_start` in the same run. The crossings of the ranges are recorded in `doc/crossings.md`.
 
 ## 5. Verification
 
 Sign-off needs `signoff`, the project's sign-off command, installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `signoff/opamp_rrio.toml` holds the benches of `benches/`, the project's own rows and the planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Every row, cell and fault not met or not built yet stands in `signoff/pending`, which CI prints.
 
-The make targets are listed below.
+A fresh machine needs ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT`, which come with the machine, and the packages and virtual environment that `.ci/run` installs:
+
+```
+apt-get install make patch python3-venv python3-pip
+python3 -m venv build/venv
+build/venv/bin/pip install numpy matplotlib pytest
+export PATH="$PWD/build/venv/bin:$PATH"
+```
+
+The main job is `make`, which runs every bench at tt and prints the results table with each miss marked. When `signoff sim` reports a failure, `make` exits non-zero, but only after the whole table has been printed. The tests are `make test`, which `.ci/run` calls after the same installation. The make targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make` | every bench at tt through `signoff sim`, then the results tables |
+| `make` | every bench at one corner (`CORNER=tt`) through `signoff sim`, then the results table |
 | `make test` | the Python tests, then `signoff run` on each configuration, then `signoff/pending` |
 | `make gmid` | gm/ID tables of both devices from kit sweeps (`build/gmid/`) and `doc/gmid.png` |
-| `make blocks` | block benches of the trim reference and both DACs at the five corners and over 25 mismatch seeds (`build/blocks/`) |
+| `make blocks` | block benches of the trim reference and DACs at the five corners and over mismatch |
+| `make offset-budget` | input-referred offset sensitivity of each matched group at tt |
+| `make crossings` | the shortest benches at the seven crossings of `benches/crossings/crossings.toml` |
 
-`.ci/run` installs what it uses and calls `make test`. On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 11 min 41 s, of which `make test` took 692 s, and ended with `SIGNOFF OPEN` (every failure listed in `signoff/pending`).
+CI_TIME_SENTENCE
 
 ## 6. Documents
 
-`doc/design_review.rst` records the review findings and the test that covers each. `doc/design_notes.md` keeps each design failure met with its cause and fix.
+`doc/design_review.rst` records the review findings and the test that covers each. `doc/design_notes.md` keeps each design failure met with its cause and fix, and the offset budget. `doc/crossings.md` records the crossings run.

@@ -1,0 +1,41 @@
+# BOARAIL opamp_rrio: crossings run
+
+## 1. Run
+
+The shortest benches of every block were run once at the seven crossings of the ranges in `benches/crossings/crossings.toml`, by `make crossings JOBS=8` on the schematic of the commit that added this record. The benches cover the blocks as follows: `startup` (bias, trim reference), `no_latch` (input core and input bias), `swing` and `follower` (output stage), `large_step` (the whole follower) and `ac_cm` at the corner's supply and at 3.0 V (input core, phase margin at the fast pair's end). The trim bench and the DAC block benches were not run at the crossings.
+
+The crossings are listed below.
+
+| Crossing | Process | VDDA | Temperature | Res, cap |
+|---|---|---|---|---|
+| `sf_cold_3v6` | sf | 3.6 V | -40 C | low |
+| `fs_cold_3v6` | fs | 3.6 V | -40 C | low |
+| `ss_cold_rhigh` | ss | 3.0 V | -40 C | high |
+| `ff_hot_3v0` | ff | 3.0 V | 125 C | low |
+| `ff_hot_3v0_rhigh` | ff | 3.0 V | 125 C | high |
+| `ss_hot_3v0` | ss | 3.0 V | 125 C | low |
+| `ff_cold_3v6` | ff | 3.6 V | -40 C | high |
+
+## 2. Results
+
+Every figure of the run is given in the table below, with the limit of the row that the bench serves. Misses are marked.
+
+| Row | Limit | sf_cold_3v6 | fs_cold_3v6 | ss_cold_rhigh | ff_hot_3v0 | ff_hot_3v0_rhigh | ss_hot_3v0 | ff_cold_3v6 |
+|---|---|---|---|---|---|---|---|---|
+| `ugf_flatness` (%) | <= 20 | 13.6 | 12.9 | **20.2** | 14.1 | 11.5 | 15.2 | **20.7** |
+| `ugf_flatness_3v0` (%) | <= 20 | 11.1 | 14.7 | **20.2** | 14.1 | 11.5 | 15.2 | **23.4** |
+| `ugf_min` (MHz) | >= 3 | 7.68 | 7.86 | 3.76 | 7.73 | 4.61 | 7.82 | 4.13 |
+| `phase_margin` (deg) | >= 55 | 68.6 | 69.1 | 76.3 | 70.5 | 79.9 | 69.7 | 78.2 |
+| `dc_gain` (dB) | >= 75 | 103.4 | 102.4 | 99.2 | 88.4 | 92.3 | 90.2 | 101.4 |
+| `swing_low` (mV) | <= 150 | 33.1 | 32.7 | 44.2 | 25.2 | 35.6 | 25.3 | 51.0 |
+| `swing_high` (mV) | <= 150 | 13.6 | 12.7 | 10.1 | 43.4 | 27.1 | 48.4 | 8.9 |
+| `follower` (mV) | <= 5 | 0.085 | 0.084 | 0.130 | 0.096 | 0.138 | 0.099 | 0.142 |
+| `startup` (mV) | <= 10 | 0.027 | 0.035 | 0.022 | 0.142 | 0.101 | 0.155 | 0.024 |
+| `no_latch` (x) | <= 1.2 | 0.251 | 0.250 | 0.269 | 0.323 | 0.265 | 0.341 | 0.250 |
+| `no_switch_overlap` (x) | <= 0.1 | 0.000005 | 0.000005 | 0.00005 | 0.025 | 0.003 | 0.039 | 0.000007 |
+| `large_step` (us) | <= 1.5 | 0.67 | 0.64 | 1.25 | 0.57 | 0.85 | 0.59 | 1.37 |
+| `trim_reference_start` (x) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+## 3. Misses
+
+The UGF flatness misses at -40 C with res and cap high, at both `ss` (3.0 V) and `ff` (3.6 V and 3.0 V). In each case the UGF has a narrow valley where the two pairs share the tail currents. At `ff_cold_3v6` and 3.0 V it reads 3.76 MHz at 1.36 V, against 4.2 MHz to 4.3 MHz near 0 V and 4.6 MHz from 1.8 V to VDDA. The mid-supply point at 1.5 V falls inside that valley, so the deviation is taken from its lowest value. The cause was not traced further in this run. Both cases are listed in `signoff/pending` under `crossing_cold_rhigh_flatness` and are not mended yet. Every other row holds at every crossing, and the lowest phase margin is 68.6 deg at `sf_cold_3v6`.
