@@ -99,7 +99,7 @@ The plan of the amplifier was reviewed against the specification before design w
    * - F4
      - The push-pull step is 2 n I R_deg, so a unit sized from I R_deg gives steps of about 0.97 mV.
      - Serious
-     - The unit is sized from the simulated step by one value, ``segment_length`` of ``trim_reference``. The step error of one sample is 0.96 % (NMOS pair) and 1.09 % (PMOS pair) over 25 seeds of ``benches/blocks/trim_block_mismatch.sp``.
+     - The unit is sized from the simulated step by one value, ``segment_length`` of ``trim_reference``. The step error of one sample was 0.96 % (NMOS pair) and 1.09 % (PMOS pair) over 25 seeds of ``benches/blocks/trim_block_mismatch.sp``, run before the unit was resized for the final degeneration (design notes, section 26) and not run again since.
      - The trim bench's nominal steps, ``trim_step_drift``, and ``make blocks`` outside CI.
    * - F5
      - The ``ac_cm`` fixture railed at 12 of 153 points at ``ss_cold``, and its 50 mV check read another solve than the AC analysis.

@@ -74,6 +74,29 @@ def group(prefix, count, make, *arguments, reason=""):
     return lines
 
 
+def coded_array(kind, coded_out, fixed_out, unit, gate, on_suffix, off_suffix, dump, rail,
+                fixed_gate, model, switch_w):
+    # coded units into one side, the fixed units into the other
+    into = {"sink": "sinks", "source": "sources"}[kind]
+    lines = title(f"Coded {into} into {coded_out}")
+    for bit in reversed(range(BITS)):
+        lines += [f"* bit {bit}"]
+        lines += group(f"x{kind}{bit}", 2**bit, unit, f"{kind}{bit}", gate, reason="unit")
+        lines += group(f"x{kind}_on{bit}", 2**bit, device, coded_out, f"d{bit}{on_suffix}",
+                       f"{kind}{bit}", rail, model, switch_w, SWITCH_L,
+                       reason="one switch a unit, drop well under 50 mV")
+        lines += group(f"x{kind}_off{bit}", 2**bit, device, dump, f"d{bit}{off_suffix}",
+                       f"{kind}{bit}", rail, model, switch_w, SWITCH_L,
+                       reason="one switch a unit, drop well under 50 mV")
+        lines.append("")
+    lines += [f"* fixed, {FIXED_UNITS} units into {fixed_out}"]
+    lines += group(f"x{kind}_fixed", FIXED_UNITS, unit, f"{kind}_fixed", gate, reason="unit")
+    lines += group(f"x{kind}_on_fixed", FIXED_UNITS, device, fixed_out, fixed_gate,
+                   f"{kind}_fixed", rail, model, switch_w, SWITCH_L,
+                   reason="always on, keeps the unit drains alike")
+    return lines
+
+
 def netlist(kind):
     name = f"trim_dac_{kind}"
     rule = "* " + "=" * 78
@@ -99,39 +122,10 @@ def netlist(kind):
     lines.append("")
 
     # outa takes the coded sinks and the fixed sources, outb the opposite
-    lines += title("Coded sinks into outa")
-    for bit in reversed(range(BITS)):
-        lines += [f"* bit {bit}"]
-        lines += group(f"xsink{bit}", 2**bit, sink, f"sink{bit}", "iref", reason="unit")
-        lines += group(f"xsink_on{bit}", 2**bit, device, "outa", f"d{bit}", f"sink{bit}",
-                       "vssa", NMOS, NMOS_SWITCH_W, SWITCH_L,
-                       reason="one switch a unit, drop well under 50 mV")
-        lines += group(f"xsink_off{bit}", 2**bit, device, "vdda", f"d{bit}_b", f"sink{bit}",
-                       "vssa", NMOS, NMOS_SWITCH_W, SWITCH_L,
-                       reason="one switch a unit, drop well under 50 mV")
-        lines.append("")
-    lines += [f"* fixed, {FIXED_UNITS} units into outb"]
-    lines += group("xsink_fixed", FIXED_UNITS, sink, "sink_fixed", "iref", reason="unit")
-    lines += group("xsink_on_fixed", FIXED_UNITS, device, "outb", "vdda", "sink_fixed",
-                   "vssa", NMOS, NMOS_SWITCH_W, SWITCH_L,
-                   reason="always on, keeps the unit drains alike")
-
-    lines += title("Coded sources into outb")
-    for bit in reversed(range(BITS)):
-        lines += [f"* bit {bit}"]
-        lines += group(f"xsource{bit}", 2**bit, source, f"source{bit}", "pref", reason="unit")
-        lines += group(f"xsource_on{bit}", 2**bit, device, "outb", f"d{bit}_b", f"source{bit}",
-                       "vdda", PMOS, PMOS_SWITCH_W, SWITCH_L,
-                       reason="one switch a unit, drop well under 50 mV")
-        lines += group(f"xsource_off{bit}", 2**bit, device, "vssa", f"d{bit}", f"source{bit}",
-                       "vdda", PMOS, PMOS_SWITCH_W, SWITCH_L,
-                       reason="one switch a unit, drop well under 50 mV")
-        lines.append("")
-    lines += [f"* fixed, {FIXED_UNITS} units into outa"]
-    lines += group("xsource_fixed", FIXED_UNITS, source, "source_fixed", "pref", reason="unit")
-    lines += group("xsource_on_fixed", FIXED_UNITS, device, "outa", "vssa", "source_fixed",
-                   "vdda", PMOS, PMOS_SWITCH_W, SWITCH_L,
-                   reason="always on, keeps the unit drains alike")
+    lines += coded_array("sink", "outa", "outb", sink, "iref", "", "_b", "vdda", "vssa",
+                         "vdda", NMOS, NMOS_SWITCH_W)
+    lines += coded_array("source", "outb", "outa", source, "pref", "_b", "", "vssa", "vdda",
+                         "vssa", PMOS, PMOS_SWITCH_W)
 
     lines += title("Code complements")
     for bit in reversed(range(BITS)):

@@ -72,7 +72,7 @@ The trim unit current now comes from `trim_reference`, a current-mode bandgap wi
 
 ## 18. Spread of the reference output
 
-With single devices in the core mirrors and an extra mirror stage towards the DACs, 10 seeds gave a spread of about 2 % in the reference output, too much for a step error of 1.5 % (sigma). The NMOS pair of the core went from 40/10 to 80/20, each PMOS mirror became two l = 20 um devices in series (the kit's models stop at l = 20 um), and the DACs are fed straight from the PMOS stacks. The step error of reference and DAC over 25 seeds is now 0.96 % (NMOS pair) and 1.09 % (PMOS pair), from `benches/blocks/trim_block_mismatch.sp`.
+With single devices in the core mirrors and an extra mirror stage towards the DACs, 10 seeds gave a spread of about 2 % in the reference output, too much for a step error of 1.5 % (sigma). The NMOS pair of the core went from 40/10 to 80/20, each PMOS mirror became two l = 20 um devices in series (the kit's models stop at l = 20 um), and the DACs are fed straight from the PMOS stacks. The step error of reference and DAC over 25 seeds was then 0.96 % (NMOS pair) and 1.09 % (PMOS pair), from `benches/blocks/trim_block_mismatch.sp`. That block bench was not run again after the resize of note 26.
 
 ## 19. Over-temperature misses come from the raw offset
 
