@@ -7,7 +7,7 @@
 * degenerated pair sources, where the trim DACs inject.
 
 .subckt input_core vdda vssa inp inn x ibn ibp refn refp vcn vcp dn3 dp3
-+ sna snb spa spb fpa fpb fna fnb
++ sna snb spa spb
 
 * ------------------------------------------------------------------------------
 * Local references

@@ -6,7 +6,7 @@
 + trimn4 trimn3 trimn2 trimn1 trimn0
 xbias  vdda vssa ibn ibp ibo ibnb ibpb bias
 xcore  vdda vssa inp inn x ibn ibp refn refp vcn vcp dn3 dp3 sna snb spa spb
-+ fpa fpb fna fnb input_core
++ input_core
 xibias vdda vssa ibnb ibpb refn refp vcn vcp dn3 dp3 input_bias
 xtref  vdda vssa itrimn itrimp trim_reference
 * outa of each DAC takes the coded sink on the inn side, so the measured
