@@ -2,28 +2,34 @@
 # Makefile: benches, tables and sign-off of opamp_rrio
 # ==============================================================================
 
-PYTHON    ?= python3
-CONFIG    := signoff/opamp_rrio.toml
-CROSSINGS := benches/crossings/crossings.toml
-BENCHES   := ac_cm swing idd follower settle startup no_latch large_step trim
-CORNER    ?= tt
-JOBS      ?= 4
+PYTHON        ?= python3
+CONFIG        := signoff/opamp_rrio.toml
+CROSSINGS     := benches/crossings/crossings.toml
+OFFSET_BUDGET := benches/offset_budget.toml
+BENCHES       := ac_cm swing idd follower settle startup no_latch large_step trim
+CORNER        ?= tt
+JOBS          ?= 4
 
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
 .PHONY: all netlists gmid blocks crossings offset-budget test unit signoff pending clean
 
-# every bench at one corner, then the results table
+# signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
 # the whole table has been printed.
-all: netlists
+define sim_table
 	@status=0; \
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/make || status=$$?; \
+	signoff sim $(1) $(2) --corner $(3) -j $(JOBS) --out $(4) || status=$$?; \
 	echo; \
-	if [ -f build/make/spec/table.md ]; then cat build/make/spec/table.md; \
-	else echo "make: signoff sim wrote no results table"; status=1; fi; \
+	if [ -f $(4)/spec/table.md ]; then cat $(4)/spec/table.md; \
+	else echo "make: signoff sim wrote no table in $(4)"; status=1; fi; \
 	exit $$status
+endef
+
+# every bench at one corner, then the results table
+all: netlists
+	$(call sim_table,$(CONFIG),$(BENCHES),$(CORNER),build/make)
 
 netlists:
 	$(PYTHON) spice/trim_dac.py --check
@@ -40,13 +46,7 @@ blocks:
 
 # shortest benches of every block at the crossings of the ranges, outside CI
 crossings: netlists
-	@status=0; \
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
-	  --out build/crossings || status=$$?; \
-	echo; \
-	if [ -f build/crossings/spec/table.md ]; then cat build/crossings/spec/table.md; \
-	else echo "make: signoff sim wrote no crossings table"; status=1; fi; \
-	exit $$status
+	$(call sim_table,$(CROSSINGS),$(CROSSING_BENCHES),$(CROSSING_CORNERS),build/crossings)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -58,24 +58,9 @@ signoff: netlists
 	done; exit $$status
 
 # offset share of each matched group at tt, outside CI
-KIT        ?= $(PDK_ROOT)/sky130A/libs.tech/combined
-OFFSET_DIR := build/offset_budget
-CELLS      := bias input_core input_bias trim_reference trim_dac_n trim_dac_p output_stage opamp_rrio
-
-offset-budget:
-	mkdir -p $(OFFSET_DIR)
-	cat $(CELLS:%=spice/%.spice) > $(OFFSET_DIR)/cells.spice
-	{ for switch in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do \
-	    echo ".param $$switch"; done; \
-	  for file in parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet \
-	    models_bjt models_diodes models_resistors models_capacitors; do \
-	    echo ".include $(KIT)/continuous/$$file.spice"; done; \
-	  for file in corners/tt corners/tt/specialized_cells rescap/res_typical__cap_typical \
-	    rescap/res_typical__cap_typical__lin; do \
-	    echo ".include $(KIT)/$$file.spice"; done; \
-	} > $(OFFSET_DIR)/models.spice
-	ngspice -b benches/offset_budget.sp > $(OFFSET_DIR)/run.log 2>&1
-	@grep -E '^(cm_v|group|x|sigma_)' $(OFFSET_DIR)/run.log
+offset-budget: netlists
+	signoff sim $(OFFSET_BUDGET) offset_budget --corner tt -j 1 --out build/offset_budget
+	@grep -E '^(cm_v|group|x|sigma_)' build/offset_budget/spec/offset_budget/tt/run.log
 
 pending:
 	@echo "signoff/pending:"

@@ -2,12 +2,7 @@
 * ==============================================================================
 * offset_budget.sp: offset sensitivity and sigma of each matched group
 * ==============================================================================
-.include build/offset_budget/models.spice
-.include build/offset_budget/cells.spice
-
-.param vdd=3.3
-.temp 27
-.option reltol=1e-4
+.include spice/opamp_rrio.spice
 
 * ------------------------------------------------------------------------------
 * Fixture
