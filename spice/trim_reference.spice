@@ -57,7 +57,7 @@ xq2f  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h  vssa  vssa  e2    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr2    b    e2    vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}  $ R1/R2 = 11 cancels the V_BE slope
-xr1b1  b    r1b1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
+xr1b1  b    r1b1  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}  $ R1 of branch b, 11 segments
 xr1b2  r1b1 r1b2  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1b3  r1b2 r1b3  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
 xr1b4  r1b3 r1b4  vssa  sky130_fd_pr__res_high_po w=1 l={segment_length}
@@ -79,7 +79,7 @@ xms1b u2    vssa  u1    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as
 xms1c u3    vssa  u2    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xms1d su    vssa  u3    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmp3  d     pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the core current, start-up sense only
-xmd   d     d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd   d     d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sense diode, same size as the copy
 xms2  su    d     vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 x the copy, releases above ~0.35 of the core current
 xms3  pg    su    g     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up device, off in operation
 
