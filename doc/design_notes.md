@@ -129,3 +129,7 @@ The common-mode sweep of the trim bench was a `dc` sweep of 166 points. With the
 | Total | 1.531 | 1.548 | 1.726 |
 
 The first cut read 2.94 mV, 3.77 mV and 5.07 mV with the same bench, of which the top mirror took 1.47 mV, 3.19 mV and 4.51 mV.
+
+## 29. Start-up bench found the dead trim reference
+
+The start-up bench takes the trim reference's operating point, then ramps the supply. With gmin lowered to 1e-15 S before that operating point, ngspice fell back to a transient operating point at `ss_cold`, which landed on the reference's zero-current state (-4e-5 mV across R2), and the ratio read -1.08e6 although the reference started during the ramp (`signoff run signoff/opamp_rrio.toml`). The operating point is now taken at the default gmin before gmin is lowered for the ramp, and the bench withholds the ratio when the operating point shows less than 10 mV across R2. The row then read 1.000 at every corner.
