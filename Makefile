@@ -13,7 +13,7 @@ JOBS          ?= 4
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
-.PHONY: all netlists gmid blocks crossings offset-budget test unit signoff pending clean
+.PHONY: all netlists layout layout-plot gmid blocks crossings offset-budget test unit signoff pending clean
 
 # signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
@@ -28,11 +28,19 @@ define sim_table
 endef
 
 # every bench at one corner, then the results table
-all: netlists
+all: netlists layout
 	$(call sim_table,$(CONFIG),$(BENCHES),$(CORNER),build/make)
 
 netlists:
 	$(PYTHON) spice/trim_dac.py --check
+
+# drawn input core, simulated from its extraction wherever the macro is
+layout:
+	$(PYTHON) layout/input_core.py --out build/gds/input_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/input_core.gds doc/input_core_layout.png \
+	  --title "input_core, drawn by layout/input_core.py"
 
 gmid:
 	$(PYTHON) gmid/gmid.py
@@ -45,13 +53,13 @@ blocks:
 	done
 
 # shortest benches of every block at the crossings of the ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	$(call sim_table,$(CROSSINGS),$(CROSSING_BENCHES),$(CROSSING_CORNERS),build/crossings)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

@@ -53,6 +53,7 @@ def run_session(directory):
     top.write_text("* trim of one mismatch sample\n"
                    f".include {os.environ['SIGNOFF_HEADER']}\n"
                    f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                   f".include {ROOT / 'spice' / 'opamp_rrio.spice'}\n"
                    f".include {DECK}\n")
     (directory / "codes.cir").unlink(missing_ok=True)
     environment = dict(os.environ, PYTHONPATH=str(ROOT))

@@ -102,24 +102,4 @@ xrtb1 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110
 xrtb2 tb    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110
 xrta2 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cw1   sn    vssa  20f
-cw2   sp    vssa  20f
-cw3   fpa   vssa  15f
-cw4   fpb   vssa  15f
-cw5   fna   vssa  15f
-cw6   fnb   vssa  15f
-cw7   a     vssa  10f
-cw8   x     vssa  15f
-cw9   dn3   vssa  10f
-cw10  dp3   vssa  10f
-cw18  inp   vssa  10f
-cw19  inn   vssa  10f
-cw20  gf    vssa  10f
-
-* well junctions, as capacitance
-cj1   sn    vdda  250f
-cj2   sp    vssa  200f
 .ends input_core
