@@ -11,35 +11,82 @@ xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 
+* ------------------------------------------------------------------------------
+* Replicas of the tails and mirror copies
+* ------------------------------------------------------------------------------
+* Device names change in an extracted core, so its currents are read from
+* bench-side replicas. Every replica terminal follows a named core net through
+* a unity VCVS, which leaves the core unloaded. The three copies of each 1:3
+* mirror share all four nets, so one replica stands for each group. A replica
+* draws its own mismatch, so under samples it no longer copies its device.
+
+* core nets
+ecdd  cvdda 0     vdda          0     1
+ecbn  cibn  0     xdut.ibn      0     1
+ecbp  cibp  0     xdut.ibp      0     1
+ecdn  cdn3  0     xdut.dn3      0     1
+ecdp  cdp3  0     xdut.dp3      0     1
+ecsn  csn   0     xdut.xcore.sn 0     1
+ecsp  csp   0     xdut.xcore.sp 0     1
+
+* NMOS tail and one mirror copy
+vtn   csn   dtn   0
+vmn   csn   dmn   0
+xrtn  dtn   cibn  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrmn  dmn   cdn3  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS tail and one mirror copy
+vtp   csp   dtp   0
+vmp   csp   dmp   0
+xrtp  dtp   cibp  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrmp  dmp   cdp3  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 .control
 set num_threads=1
-save out
-+ @m.xdut.xcore.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id]
+save out i(vtn) i(vmn) i(vtp) i(vmp)
 tran 1u 1.2m 0 2u uic
 
 * A tail may legitimately carry 4 I_T, when the opposite pair is switched
 * off. The switch currents show the latch directly, because the design never
 * lets both switches conduct at once.
-let base_n = @m.xdut.xcore.xmtn.msky130_fd_pr__nfet_g5v0d10v5[id]
-let base_p = abs(@m.xdut.xcore.xmtp.msky130_fd_pr__pfet_g5v0d10v5[id])
-let boost_n = @m.xdut.xcore.xmn3a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xmn3b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xmn3c.msky130_fd_pr__nfet_g5v0d10v5[id]
-let boost_p = abs(@m.xdut.xcore.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcore.xmp3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcore.xmp3c.msky130_fd_pr__pfet_g5v0d10v5[id])
+let base_n = i(vtn)
+let base_p = abs(i(vtp))
+let boost_n = 3*i(vmn)
+let boost_p = 3*abs(i(vmp))
 let ratio_n = (base_n + boost_n)/(4*base_n + 1e-12)
 let ratio_p = (base_p + boost_p)/(4*base_p + 1e-12)
 let overlap_n = boost_n/(3*base_n + 1e-12)
 let overlap_p = boost_p/(3*base_p + 1e-12)
+
+* A failed measure keeps the value set here, which no result can take.
+let end_n = -1e3
+let end_p = -1e3
+let swp = -1e3
+let swn = -1e3
+let base_end = -1e3
 meas tran end_n find ratio_n at=1.2m
 meas tran end_p find ratio_p at=1.2m
 meas tran swp find overlap_n at=1.2m
 meas tran swn find overlap_p at=1.2m
 meas tran base_end find base_n at=1.2m
+let lost = 0
+if end_n < -1
+  let lost = 1
+end
+if end_p < -1
+  let lost = 1
+end
+if swp < -1
+  let lost = 1
+end
+if swn < -1
+  let lost = 1
+end
+if base_end < -1
+  let lost = 1
+end
+
+* figures
 let worst = end_n
 if end_p > end_n
   let worst = end_p
@@ -49,12 +96,16 @@ if swn < swp
   let both = swn
 end
 let base_ua = 1e6*base_end
-echo "tail_base_ua = $&base_ua"
-if base_end > 1e-6
-  echo "tail_ratio = $&worst"
-  echo "switch_overlap = $&both"
+if lost > 0
+  echo "ERROR: a measure found no value at the end of the ramp, no figures"
 else
-  echo "ERROR: the NMOS tail carries no current after the ramp"
+  echo "tail_base_ua = $&base_ua"
+  if base_end > 1e-6
+    echo "tail_ratio = $&worst"
+    echo "switch_overlap = $&both"
+  else
+    echo "ERROR: the NMOS tail carries no current after the ramp"
+  end
 end
 .endc
 .end
