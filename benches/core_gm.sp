@@ -2,6 +2,10 @@
 * ==============================================================================
 * core_gm.sp: input core gm into x, rail to rail
 * ==============================================================================
+* The blocks around the core are never drawn, so they come from their
+* schematics here as in the macro.
+.include spice/bias.spice
+.include spice/input_bias.spice
 .include spice/output_stage.spice
 
 * ------------------------------------------------------------------------------
