@@ -66,8 +66,9 @@ signoff: netlists layout
 	done; exit $$status
 
 # offset share of each matched group at tt, outside CI
+# The bench steps devices by their schematic names, which extraction renumbers.
 offset-budget: netlists
-	signoff sim $(OFFSET_BUDGET) offset_budget --corner tt -j 1 --out build/offset_budget
+	signoff sim $(OFFSET_BUDGET) offset_budget --corner tt --schematic -j 1 --out build/offset_budget
 	@grep -E '^(cm_v|group|x|sigma_)' build/offset_budget/spec/offset_budget/tt/run.log
 
 pending:

@@ -133,3 +133,17 @@ The first cut read 2.94 mV, 3.77 mV and 5.07 mV with the same bench, of which th
 ## 29. Start-up bench found the dead trim reference
 
 The start-up bench takes the trim reference's operating point, then ramps the supply. With gmin lowered to 1e-15 S before that operating point, ngspice fell back to a transient operating point at `ss_cold`, which landed on the reference's zero-current state (-4e-5 mV across R2), and the ratio read -1.08e6 although the reference started during the ramp (`signoff run signoff/opamp_rrio.toml`). The operating point is now taken at the default gmin before gmin is lowered for the ramp, and the bench withholds the ratio when the operating point shows less than 10 mV across R2. The row then read 1.000 at every corner.
+
+## 30. Drawing the input core
+
+`layout/input_core.py` draws every device as rows of units, each unit its own diffusion with its sources at both ends, and routes drains and gates up and sources down on metal 1 to metal 2 tracks beside the row. Nets that leave their channel run on a metal 3 bus between the transistors and the resistors. The first drafts failed as follows, each found by `signoff run signoff/input_core.toml --only drc,lvs`.
+
+- The implant of each tap ring was drawn as a full rectangle, so every device inside a ring had both implants (102 KLayout `nsdm_psdm_overlap` errors, about 30,000 Magic errors). The implant is now a frame around the ring only.
+- With a ring at the edge of each group, diffusion in the middle of a row lay more than 15 um from any tap (Magic `LU.2`, `LU.2.1`, `LU.3`). A tap strip under every row, joined to the group's ring, now ties the body within a few microns of each unit.
+- Contacts centred in a box off the 5 nm grid were snapped edge by edge to 0.165 um (Magic `licon.1`). The lower-left corner is snapped before the size is added.
+- The outer vssa ring of the deep n-well group overlapped the next group's ring implant (`psdm.1`), because the group's depth did not count the outer ring's width.
+- Moving the resistors to the right of the bus shorted sgf1 to fpb on metal 2 (LVS), because tracks from both sides met at the same heights inside the bus. Tracks from the right now cross the bus on metal 4. Their turning pads were 0.16 um2 of metal 3 (`met3.6`, 0.24 um2) and are now 0.25 um2.
+
+LVS compares the layout with `spice/input_core.spice` itself, which can hold no ideal element, so the subcircuit lost its wire estimates and its two well capacitors (sn to vdda 250 fF, sp to vssa 200 fF). Magic's extraction gives those wells as 279 fF (sn to vdda) and 344 fF (sp to vssa). A schematic simulation of the core (`--schematic`) therefore runs without wire loads, and every figure of the macro comes from the extracted core.
+
+A listed parent hides its children's layouts. The trim bench named `opamp_rrio` as its cell, and `signoff sim` then simulated every block from its schematic although `input_core` had a layout. The bench now lists the leaf blocks and its script includes `spice/opamp_rrio.spice` after the netlist.
