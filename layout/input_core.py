@@ -7,7 +7,7 @@
 Every device is a row of units, each unit its own diffusion. Drains and gates
 leave a row upwards on metal 1 and sources downwards, to metal 2 tracks in the
 channels above and below the row. Nets that leave a channel reach a metal 3
-bus on the right of the block.
+bus between the transistors and the resistors.
 """
 
 import argparse
@@ -73,10 +73,11 @@ def snap(value):
 
 
 class Canvas:
-    """A cell plus the pins and labels that the routing needs."""
+    """A cell on the 5 nm grid, and the nets already labelled in it."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.labelled = set()
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -126,10 +127,11 @@ class Pin:
 
 
 class Mos:
-    """One unit: nf gates of width w on one diffusion, sources at both ends.
+    """One unit: nf gates of width w on one diffusion.
 
-    Strips alternate source, drain, source. Drains and the gate contact leave
-    upwards, sources downwards.
+    Strips alternate source and drain from the left, so an even nf has a
+    source at both ends. Drains and the gate contact leave upwards, sources
+    downwards.
     """
 
     def __init__(self, kind, w, l, nf, drain, gate, source):
@@ -250,9 +252,10 @@ def first_seen(pins):
 
 
 def draw_row(canvas, units, x0, y0, extra_up=(), extra_down=()):
-    """Places units left to right from the bottom of the lower channel.
+    """Places units left to right above the row's lower channel, from y0 up.
 
-    Returns the row's two channels and its top.
+    Returns the row's two channels, its top, its width and the bottom of its
+    diffusion.
     """
     low, high = 0.0, 0.0
     for unit in units:
@@ -308,7 +311,7 @@ class Group:
         width = 0.0
         strips = []
         for i, row in enumerate(self.rows):
-            extra = [n for n in self.ring_nets if n != "vdda" or self.well == "iso"] if i == 0 else []
+            extra = self.ring_nets if i == 0 else []
             row_channels, y, row_width, base = draw_row(canvas, row, x0 + depth + RING_CLEAR, y,
                                                         extra_down=extra)
             channels += row_channels
@@ -557,7 +560,7 @@ def build(name="input_core"):
                 bottom, top = span.get(net, (y, y))
                 span[net] = (min(bottom, y), max(top, y))
             canvas.rect(MET2, low - 0.16, y - TRACK / 2, high + 0.16, y + TRACK / 2)
-            if net not in bus_x and net not in canvas_labels(canvas):
+            if net not in bus_x and net not in canvas.labelled:
                 canvas.label(MET2_LABEL, net, (low + high) / 2, y)
                 canvas.labelled.add(net)
     for net, x in bus_x.items():
@@ -581,12 +584,6 @@ def plan(groups):
             nets.append(channel.nets)
         y += group.height + 1.0
     return nets
-
-
-def canvas_labels(canvas):
-    if not hasattr(canvas, "labelled"):
-        canvas.labelled = set()
-    return canvas.labelled
 
 
 def main():
