@@ -6,6 +6,7 @@ PYTHON        ?= python3
 CONFIG        := signoff/opamp_rrio.toml
 CROSSINGS     := benches/crossings/crossings.toml
 OFFSET_BUDGET := benches/offset_budget.toml
+PLOTS         := benches/plots.toml
 BENCHES       := ac_cm swing idd follower settle startup no_latch large_step trim
 CORNER        ?= tt
 JOBS          ?= 4
@@ -13,7 +14,7 @@ JOBS          ?= 4
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
-.PHONY: all netlists layout layout-plot gmid blocks crossings offset-budget test unit signoff pending clean
+.PHONY: all netlists layout layout-plot gmid blocks crossings offset-budget plots test unit signoff pending clean
 
 # signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
@@ -70,6 +71,13 @@ signoff: netlists layout
 offset-budget: netlists
 	signoff sim $(OFFSET_BUDGET) offset_budget --corner tt --schematic -j 1 --out build/offset_budget
 	@grep -E '^(cm_v|group|x|sigma_)' build/offset_budget/spec/offset_budget/tt/run.log
+
+# datasheet plots from the last signoff run and the plot benches, outside CI
+plots: netlists layout-plot
+	rm -rf build/plots
+	signoff sim $(PLOTS) bode --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j $(JOBS) --out build/plots/bode
+	signoff sim $(PLOTS) step --corner tt -j $(JOBS) --out build/plots/step
+	$(PYTHON) plots/plots.py build/signoff/opamp_rrio --plots build/plots --doc doc
 
 pending:
 	@echo "signoff/pending:"
