@@ -6,14 +6,14 @@ PYTHON        ?= python3
 CONFIG        := signoff/opamp_rrio.toml
 CROSSINGS     := benches/crossings/crossings.toml
 OFFSET_BUDGET := benches/offset_budget.toml
-BENCHES       := ac_cm swing idd follower settle startup no_latch large_step trim
+BENCHES       := ac_cm swing idd follower settle startup no_latch large_step trim model
 CORNER        ?= tt
 JOBS          ?= 4
 
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
-.PHONY: all netlists layout layout-plot gmid blocks crossings offset-budget test unit signoff pending clean
+.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget test unit signoff pending clean
 
 # signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
@@ -28,7 +28,7 @@ define sim_table
 endef
 
 # every bench at one corner, then the results table
-all: netlists layout
+all: netlists layout model
 	$(call sim_table,$(CONFIG),$(BENCHES),$(CORNER),build/make)
 
 netlists:
@@ -37,6 +37,11 @@ netlists:
 # drawn input core, simulated from its extraction wherever the macro is
 layout:
 	$(PYTHON) layout/input_core.py --out build/gds/input_core.gds
+
+# Verilog-A model, loaded by the model bench
+model:
+	mkdir -p build/model
+	openvaf model/opamp_rrio.va -o build/model/opamp_rrio.osdi
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/input_core.gds doc/input_core_layout.png \
@@ -59,7 +64,7 @@ crossings: netlists layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

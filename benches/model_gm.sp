@@ -1,0 +1,139 @@
+* model_gm: pair transconductance over the common mode for the model
+* ==============================================================================
+* model_gm.sp: input gm, pair share and output stage for the model
+* ==============================================================================
+* benches/model.py runs this deck after the header and the netlist. The blocks
+* are wired as in opamp_rrio, with the trim DACs at mid code.
+
+vdd    vdda  0     {vdd}
+xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb  bias
+xcore  vdda  0     inp   inn   x     ibn   ibp   refn  refp  vcn   vcp   dn3   dp3
++      sna   snb   spa   spb   input_core
+xibias vdda  0     ibnb  ibpb  refn  refp  vcn   vcp   dn3   dp3   input_bias
+xtref  vdda  0     itrimn itrimp trim_reference
+xdacn  vdda  0     itrimn snb  sna   vdda  0     0     0     0     trim_dac_n
+xdacp  vdda  0     itrimp spb  spa   vdda  0     0     0     0     trim_dac_p
+xout   vdda  0     x     out   ibo   output_stage
+
+* ------------------------------------------------------------------------------
+* Fixture
+* ------------------------------------------------------------------------------
+vmid   mid   0     {vdd/2}
+vcm    cm    0     dc {vdd/2} pwl(0 0 1m {vdd})
+vdelta cm    cmp   0
+rsp    cmp   inp   1k
+rl     out   mid   50k
+cl     out   0     10p
+
+* output held at VDDA/2 by a shift of (Vcm - VDDA/2) in the feedback path
+esh    fb    out   cm    mid   1
+rsn    fb    inn   1k
+
+* x hold, open until the mid-supply operating point is known
+vhold  xh    0     0
+rhold  x     xh    1e12
+
+.nodeset v(out)={vdd/2}
+
+* ------------------------------------------------------------------------------
+* Mid-supply operating point
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+set numdgt=10
+
+* A failed operating point must not fall back to a transient one.
+optran 1 1 1 0 10u 0
+
+let vsup = @vdd[dc]
+let delta = 1e-3
+let step = 0.01
+
+* results live in the const plot, so that every later plot can read them
+let x_hold = vector(1)
+let out_shift = vector(1)
+let gm2 = vector(1)
+let go2 = vector(1)
+let solved = vector(1)
+
+op
+if length(op1.v(out)) > 0
+  let solved[0] = 1
+end
+let x_hold[0] = op1.v(x)
+let out_shift[0] = 1000*(op1.v(out) - vsup/2)
+
+* output stage, the sink being eleven repeated units
+let gm2[0] = 1e6*@m.xout.xmo.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let conductance = 1e6*@m.xout.xmo.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms5.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms6.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms7.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms8.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms9.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms10.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let conductance = conductance + 1e6*@m.xout.xms11.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let go2[0] = conductance
+destroy all
+
+* ------------------------------------------------------------------------------
+* Common-mode ramps with x held
+* ------------------------------------------------------------------------------
+* With x held at its mid-supply level, the output stays put and the core's
+* current into x is read at both signs of a small input step. Both pair
+* degenerations are of one resistor type and size, so the voltage step across
+* each pair's sources gives the ratio of the two pair currents.
+* Slow transient ramps take the place of dc sweeps, which step gmin at every
+* point. The displacement currents of the ramp are alike in both runs and
+* cancel in the difference.
+alter vhold dc = $&x_hold
+alter rhold resistance = 1e-3
+alter vcm dc = 0
+let npts = floor(vsup/step + 0.5)
+let tstep = 1e-3/npts
+save cm sna snb spa spb vhold#branch
+
+alter vdelta dc = $&delta
+tran $&tstep 1m 0 $&tstep
+linearize cm sna snb spa spb vhold#branch
+let cm_v = v(cm)
+let current_plus = i(vhold)
+let drive_n_plus = v(sna) - v(snb)
+let drive_p_plus = v(spa) - v(spb)
+
+let minus = -delta
+alter vdelta dc = $&minus
+tran $&tstep 1m 0 $&tstep
+linearize cm sna snb spa spb vhold#branch
+let current_minus = i(vhold)
+let drive_n_minus = v(sna) - v(snb)
+let drive_p_minus = v(spa) - v(spb)
+
+let gm_v = (tran2.current_plus - current_minus)/(2*delta)
+let drive_n = abs(tran2.drive_n_plus - drive_n_minus)
+let drive_p = abs(tran2.drive_p_plus - drive_p_minus)
+let share_v = drive_n/(drive_n + drive_p)
+let npts = length(gm_v)
+
+* ------------------------------------------------------------------------------
+* Points for the model fit
+* ------------------------------------------------------------------------------
+echo "op_solved = $&solved"
+echo "out_shift_mv = $&out_shift"
+echo "gm2_us = $&gm2"
+echo "go2_us = $&go2"
+echo "gm_points = $&npts"
+let k = 0
+while k < npts
+  let point_cm = tran2.cm_v[k]
+  let point_gm = gm_v[k]
+  let point_share = share_v[k]
+  echo "gm_point $&k $&point_cm $&point_gm $&point_share"
+  let k = k + 1
+end
+.endc
+.end
