@@ -288,6 +288,17 @@ def fit_pairs(p, points, vdd):
         solve_plateaus(p, ends, vdd)
 
 
+def ugf_error_pct(behaviour, reference):
+    """Worst relative UGF error of the model at 0 V, VDDA/2 and VDDA, in %."""
+    errors = []
+    for end in ("low", "mid", "high"):
+        name = f"ugf_{end}_mhz"
+        if reference[name] <= 0 or behaviour[name] <= 0:
+            raise BenchError(f"{name} is not positive")
+        errors.append(100 * abs(behaviour[name] / reference[name] - 1))
+    return max(errors)
+
+
 def crossing(loop):
     for (f_a, h_a), (f_b, h_b) in zip(loop, loop[1:]):
         if abs(h_a) >= 1 > abs(h_b):
@@ -396,13 +407,7 @@ def main():
     behaviour, _ = run_session(model, "model_ac", model_includes + [BENCHES / "model_ac.sp"])
     read_ac(behaviour, "model_ac, model")
 
-    # agreement
-    errors = []
-    for end in ("low", "mid", "high"):
-        name = f"ugf_{end}_mhz"
-        if reference[name] <= 0:
-            raise BenchError(f"the transistors' {name} is not positive")
-        errors.append(100 * abs(behaviour[name] / reference[name] - 1))
+    error_pct = ugf_error_pct(behaviour, reference)
 
     pole_1, pole_2, zero = derived(p)
     gm_n, gm_p, _, _ = pair_gm(p, vdd / 2, vdd)
@@ -444,7 +449,7 @@ def main():
         ("pm_mid_transistor_deg", reference.get("pm_mid_deg", float("nan"))),
         ("pm_mid_model_deg", behaviour.get("pm_mid_deg", float("nan"))),
         ("idd_ua", 1e6 * p["idd"]),
-        ("ugf_error_pct", max(errors)),
+        ("ugf_error_pct", error_pct),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
