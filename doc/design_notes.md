@@ -147,3 +147,7 @@ The start-up bench takes the trim reference's operating point, then ramps the su
 LVS compares the layout with `spice/input_core.spice` itself, which can hold no ideal element, so the subcircuit lost its wire estimates and its two well capacitors (sn to vdda 250 fF, sp to vssa 200 fF). Magic's extraction gives those wells as 279 fF (sn to vdda) and 344 fF (sp to vssa). A schematic simulation of the core (`--schematic`) therefore runs without wire loads, and every figure of the macro comes from the extracted core.
 
 A listed parent hides its children's layouts. The trim bench named `opamp_rrio` as its cell, and `signoff sim` then simulated every block from its schematic although `input_core` had a layout. The bench now lists the leaf blocks and its script includes `spice/opamp_rrio.spice` after the netlist.
+
+## 31. The trim-DAC bit-weight fault
+
+`tests/faults/dac_msb_short.patch` draws the most significant bit of every coded DAC array with 15 units instead of 16. Applied to a copy, the trim bench at tt read a worst trimmed offset of 0.888 mV, 8 of the 30 samples above 0.5 mV, and nominal steps of 0.630 mV and 0.628 mV (`signoff sim signoff/opamp_rrio.toml trim --corner tt` on the patched copy). The model bench on the same copy fitted `step_n` = 0.6304 mV and `step_p` = 0.6285 mV against 0.6514 mV and 0.6494 mV on the clean design, and `vos_n0` moved from -0.061 mV to -0.712 mV because mid code carries one unit less (`signoff sim signoff/opamp_rrio.toml model --corner tt`, both runs). The model's agreement row still holds under the fault (1.90 % against 1.89 %), so the fault is judged on `offset_trimmed` in the sign-off.
