@@ -14,7 +14,7 @@ JOBS          ?= 4
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
-.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots test unit signoff pending clean
+.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots characteristics test unit signoff pending clean
 
 # signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
@@ -76,6 +76,11 @@ signoff: netlists layout model
 offset-budget: netlists
 	signoff sim $(OFFSET_BUDGET) offset_budget --corner tt --schematic -j 1 --out build/offset_budget
 	@grep -E '^(cm_v|group|x|sigma_)' build/offset_budget/spec/offset_budget/tt/run.log
+
+# electrical characteristics of the datasheet from the last signoff runs
+characteristics:
+	$(PYTHON) plots/characteristics.py --config signoff/opamp_rrio.toml signoff/input_core.toml \
+	  --run build/signoff/opamp_rrio build/signoff/input_core
 
 # datasheet plots from the last signoff run and the plot benches, outside CI
 plots: netlists layout-plot
