@@ -1,12 +1,6 @@
 # BOARAIL opamp_rrio
 
-`opamp_rrio` is a trimmed rail-to-rail input and output operational amplifier on SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) for the analog front end of a microcontroller. It runs from 3.0 V to 3.6 V over -40 C to 125 C, buffers pins and drives the on-chip ADC and comparators. The load throughout is 10 pF in parallel with 50 kOhm to VDDA/2, driven from a 1 kOhm source.
-
-## 1. Design
-
-A complementary input stage holds its transconductance constant with two current switches and two 1:3 tail mirrors. When one pair is switched off near a rail, its tail current is steered through its switch into the opposite pair's 1:3 mirror, so the remaining pair runs at four times its tail current and its gm doubles. Split source degeneration flattens the handover peak. A cross inhibit and a supply guard keep both switches from conducting at once, which would otherwise close a positive loop through the two mirrors. A folded-cascode summing circuit adds the four drain currents, and a class-A PMOS output stage with a Miller capacitor and a series zero resistor drives the load. A self-biased beta multiplier with a start-up circuit biases every block.
-
-Each pair has its own 5-bit push-pull trim DAC, which sinks current from one degenerated source of its pair and sources the same current into the other. The trim therefore acts only while that pair conducts, at its own end of the common-mode range, and the offset step at the handover trims out with it. A small bandgap-type reference gives the DACs a unit current V0/R with R of the degeneration's resistor type, so one step is a fixed voltage over temperature.
+`opamp_rrio` is a trimmed rail-to-rail input and output operational amplifier IP on SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) for the analog front end of a microcontroller. It runs from 3.0 V to 3.6 V over -40 C to 125 C, takes inputs from ground to VDDA, buffers pins and drives the on-chip ADC and comparators. A complementary input stage keeps its transconductance, and with it the unity-gain frequency, constant over the whole common-mode range with two current switches and two 1:3 tail mirrors, and each input pair is trimmed at its own end by its own 5-bit DAC, so the offset step where the pairs hand over trims out too. The datasheet is `doc/datasheet.md`.
 
 ```
             +-------------------------------------------------------------+
@@ -24,23 +18,40 @@ Each pair has its own 5-bit push-pull trim DAC, which sinks current from one deg
             +-------------------------------------------------------------+
 ```
 
-## 2. Blocks
+## 1. Results
 
-The SPICE is hand-written, one subcircuit a file under `spice/`, except the two DACs, which `spice/trim_dac.py` types out.
+RESULTS
+
+## 2. Set-up and tests
+
+A machine needs ngspice, OpenVAF, Magic, Netgen, KLayout, `signoff` and the SKY130 kit under `$PDK_ROOT`, which come with it. The first command installs the rest and runs the tests, the second runs the tests again in that set-up:
+
+```
+.ci/run
+PATH="$PWD/build/venv/bin:$PATH" make test
+```
+
+`.ci/run` installs the apt packages it needs (`make`, `patch`, `python3-venv`, `python3-pip`) and a virtual environment in `build/venv` with numpy, matplotlib, pytest and gdstk, then calls `make test`. `make test` runs the Python tests, builds the layout and the model, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
+
+## 3. Design
+
+When one pair is switched off near a rail, its tail current is steered through its switch into the opposite pair's 1:3 mirror, so the remaining pair runs at four times its tail current and its gm doubles. Split source degeneration flattens the handover peak. A cross inhibit and a supply guard keep both switches from conducting at once, which would otherwise close a positive loop through the two mirrors. A folded-cascode summing circuit adds the four drain currents, and a class-A PMOS output stage with a Miller capacitor and a series zero resistor drives the load. A self-biased beta multiplier with a start-up circuit biases every block.
+
+Each pair's push-pull trim DAC sinks current from one degenerated source of its pair and sources the same current into the other. The trim therefore acts only while that pair conducts, at its own end of the common-mode range. A small bandgap-type reference gives the DACs a unit current V0/R with R of the degeneration's resistor type, so one step is a fixed voltage over temperature. The trim codes are pins and the macro holds no logic, so no logic bench or digital flow is built.
+
+The SPICE is hand-written, one subcircuit a file under `spice/`, except the two DACs, which `spice/trim_dac.py` types out. The blocks are listed below.
 
 | Block | File | Contents |
 |---|---|---|
 | `bias` | `spice/bias.spice` | beta multiplier with `res_high_po`, start-up, three 10 uA and two 5 uA outputs |
-| `input_core` | `spice/input_core.spice` | both pairs with their degeneration, switches, 1:3 mirrors, summing circuit |
+| `input_core` | `spice/input_core.spice` | both pairs with their degeneration, switches, 1:3 mirrors, summing circuit; drawn by `layout/input_core.py` |
 | `input_bias` | `spice/input_bias.spice` | switch references, guard, cross inhibit, cascode bias |
 | `trim_reference` | `spice/trim_reference.spice` | unit current V0/R from a PNP current-mode bandgap, own start-up, one output for each DAC |
 | `trim_dac_n`, `trim_dac_p` | `spice/trim_dac_*.spice` | 5-bit push-pull DACs into the pair sources, generated by `spice/trim_dac.py` |
 | `output_stage` | `spice/output_stage.spice` | PMOS driver, NMOS sink, `cap_mim_m3_1` Miller capacitor with series `res_high_po` |
 | `opamp_rrio` | `spice/opamp_rrio.spice` | top level, no devices of its own |
 
-## 3. Ports
-
-The macro has the ports below.
+The ports are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -52,63 +63,28 @@ The macro has the ports below.
 
 Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/` takes each pair's offset at mid code at its own end (PMOS pair at 0 V, NMOS pair at VDDA) and the nominal step of each DAC, and returns both codes (`python3 -m trim --measured FILE`).
 
-## 4. Results
+## 4. Verification
 
-The table below gives each row with its worst figure over the five corners of `signoff/opamp_rrio.limits.toml` and the corner or sample where it occurs. The figures come from the `signoff run signoff/opamp_rrio.toml` inside the clean-clone `.ci/run` of section 5, on the schematic (kind models). No layout is extracted yet, so the three rows that the specification sets on the extracted core are met on the schematic only and stay listed in `signoff/pending`.
+`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and three planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit`. The model bench fits `model/opamp_rrio.va` at each corner from transistor simulations and compares its unity-gain frequency with the transistors'. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| `ugf_flatness` | <= 20 % | 14.4 % | ff_hot | met on the schematic, extracted core pending |
-| `ugf_min` | >= 3 MHz | 4.56 MHz | sf_hot | met on the schematic, extracted core pending |
-| `phase_margin` | >= 55 deg | 67.5 deg | ss_cold | met on the schematic, extracted core pending |
-| `dc_gain` | >= 75 dB | 86.4 dB | ff_hot | met |
-| `offset_untrimmed` | reported | 4.12 mV | tt, sample 1 of 30 | reported |
-| `offset_trimmed` | <= 0.5 mV | 0.335 mV | tt, sample 8 of 30 | met |
-| `offset_over_temperature` | <= 2.0 mV | 0.655 mV | tt, sample 19 of 30 | met |
-| `cmrr_trimmed` | >= 70 dB, stretch | 72.3 dB | tt, sample 10 of 30 | met |
-| `swing_low` | <= 150 mV | 35.9 mV | sf_hot | met |
-| `swing_high` | <= 150 mV | 40.0 mV | ff_hot | met |
-| `supply_current` | <= 400 uA | 357.9 uA | tt | met |
-| `follower` | <= 5 mV | 0.140 mV | sf_hot | met |
-| `settling` | <= 1.0 us | 0.341 us | tt | met |
-| `startup` | <= 10 mV | 0.168 mV | ff_hot | met |
-| `model_agreement` | <= 15 % | no model yet | | pending |
-| `no_latch` (project) | <= 1.2 x | 0.335 x | ss_cold | met |
-| `no_switch_overlap` (project) | <= 0.1 x | 0.0067 x | fs_hot | met |
-| `ugf_flatness_3v0` (project) | <= 20 % | 14.1 % | ff_hot at 3.0 V | met |
-| `large_step` (project) | <= 1.5 us | 0.865 us | sf_hot | met |
-| `trim_reference_start` (project) | 0.9 x to 1.1 x | 1.000 x | every corner | met |
-| `trim_step_drift` (project) | <= 10 % | 0.59 % | tt | met |
-
-Without mismatch the trim steps are 0.652 mV (NMOS pair) and 0.649 mV (PMOS pair) at 27 C. The untrimmed offset has a sigma of 1.78 mV at the VDDA end and 1.37 mV at the 0 V end over the 30 samples. The planted faults `mirror_one_to_one`, `no_startup` and `trim_reference_no_startup` fail `ugf_flatness`, `startup` and `trim_reference_start` in the same run. The crossings of the ranges are recorded in `doc/crossings.md`.
-
-## 5. Verification
-
-Sign-off needs `signoff`, the project's sign-off command, installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `signoff/opamp_rrio.toml` holds the benches of `benches/`, the project's own rows and the planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Every row, cell and fault not met or not built yet stands in `signoff/pending`, which CI prints.
-
-A fresh machine needs ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT`, which come with the machine, and the packages and virtual environment that `.ci/run` installs:
-
-```
-apt-get install make patch python3-venv python3-pip
-python3 -m venv build/venv
-build/venv/bin/pip install numpy matplotlib pytest
-export PATH="$PWD/build/venv/bin:$PATH"
-```
-
-The main job is `make`, which runs every bench at tt and prints the results table with each miss marked. When `signoff sim` reports a failure, `make` exits non-zero, but only after the whole table has been printed. The tests are `make test`, which `.ci/run` calls after the same installation. The make targets are listed below.
+The main job is `make`, which runs every bench at tt and prints the results table with each miss marked; it exits non-zero on a failure only after the whole table has been printed. The make targets are listed below.
 
 | Target | What it does |
 |---|---|
 | `make` | every bench at one corner (`CORNER=tt`) through `signoff sim`, then the results table |
 | `make test` | the Python tests, then `signoff run` on each configuration, then `signoff/pending` |
+| `make layout` | `build/gds/input_core.gds` from `layout/input_core.py` |
+| `make model` | `build/model/opamp_rrio.osdi` from `model/opamp_rrio.va` with OpenVAF |
+| `make layout-plot` | `doc/input_core_layout.png` from the GDS |
+| `make plots` | datasheet plots in `doc/` from the last `signoff run` and the bode and step benches of `benches/plots.toml` |
+| `make characteristics` | the datasheet's characteristics table from the last `signoff run` of both configurations |
 | `make gmid` | gm/ID tables of both devices from kit sweeps (`build/gmid/`) and `doc/gmid.png` |
 | `make blocks` | block benches of the trim reference and DACs at the five corners and over mismatch |
-| `make offset-budget` | input-referred offset sensitivity of each matched group at tt |
+| `make offset-budget` | input-referred offset sensitivity of each matched group at tt, on the schematic |
 | `make crossings` | the shortest benches at the seven crossings of `benches/crossings/crossings.toml` |
-| `make plots` | datasheet plots in `doc/` from the last `signoff run` and the bode and step benches of `benches/plots.toml` |
 
-`.ci/run` installs what it uses and calls `make test`. On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 17 min 17 s, of which `make test` took 1023 s (the sign-off rows 494 s and the three planted faults 527 s), and ended with `SIGNOFF OPEN`. That run was made on commit b1e5419, and the commits after it change only documents. Two earlier clean-clone runs on the design before its last clean-up gave the same figures to the last digit. The only row that failed, `model_agreement`, is listed in `signoff/pending`.
+CIRUN
 
-## 6. Documents
+## 5. Documents
 
-`doc/design_review.rst` records the review findings and the test that covers each. `doc/design_notes.md` keeps each design failure met with its cause and fix, and the offset budget. `doc/crossings.md` records the crossings run.
+`doc/datasheet.md` is the datasheet. `doc/design_review.rst` records the review findings and the test that covers each. `doc/design_notes.md` keeps each design failure met with its cause and fix, and the offset budget. `doc/crossings.md` records the crossings run, and `model/README.md` the model's equations and parameters.
