@@ -11,10 +11,18 @@ BENCHES       := ac_cm swing idd follower settle startup no_latch large_step tri
 CORNER        ?= tt
 JOBS          ?= 4
 
+# model records, outside CI
+SIGNOFF_RUN   ?= build/signoff/opamp_rrio
+MODEL_RUN     ?= build/records/model
+STEP_RUN      ?= build/records/model_mismatch
+MODEL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_hot
+RECORDS_JOBS  ?= 3
+
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
-.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots test unit signoff pending clean
+.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots records-trim \
+        records-transfer test unit signoff pending clean
 
 # signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
@@ -83,6 +91,29 @@ plots: netlists layout-plot
 	signoff sim $(PLOTS) bode --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j $(JOBS) --out build/plots/bode
 	signoff sim $(PLOTS) step --corner tt -j $(JOBS) --out build/plots/step
 	$(PYTHON) plots/plots.py build/signoff/opamp_rrio --plots build/plots --doc doc
+
+# model parameters at each corner, and the trim steps over mismatch
+# A folder left by an earlier run is kept, so a signoff run that holds
+# spec/model can stand in through MODEL_RUN.
+define model_run
+	@test -f $(MODEL_RUN)/spec/model/tt/model_params.inc || { rm -rf $(MODEL_RUN); \
+	  signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(RECORDS_JOBS) --out $(MODEL_RUN); }
+endef
+
+# offset and trim of 10,000 synthetic parts at tt with the model
+records-trim: netlists layout model
+	$(model_run)
+	@test -f $(STEP_RUN)/spec/model/tt_sample_10/command.log || { rm -rf $(STEP_RUN); \
+	  signoff sim $(CONFIG) model --corner tt --samples 10 -j $(RECORDS_JOBS) --out $(STEP_RUN); }
+	rm -rf build/records/trim
+	$(PYTHON) -m records.trim_records --trim-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN) \
+	  --step-run $(STEP_RUN) --out build/records/trim --doc doc
+
+# follower and open-loop DC transfer of the model at the five corners
+records-transfer: netlists layout model
+	$(model_run)
+	rm -rf build/records/transfer
+	$(PYTHON) -m records.transfer --model-run $(MODEL_RUN) --out build/records/transfer --doc doc
 
 pending:
 	@echo "signoff/pending:"

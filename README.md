@@ -106,6 +106,8 @@ The main job is `make`, which runs every bench at tt and prints the results tabl
 | `make offset-budget` | input-referred offset sensitivity of each matched group at tt |
 | `make crossings` | the shortest benches at the seven crossings of `benches/crossings/crossings.toml` |
 | `make plots` | datasheet plots in `doc/` from the last `signoff run` and the bode and step benches of `benches/plots.toml` |
+| `make records-trim` | offset and trim of 10,000 synthetic parts at tt with the compiled model, from the trim bench's samples of the last `signoff run` (`doc/records.md`) |
+| `make records-transfer` | follower error and open-loop transfer of the compiled model over the full input and output range at the five corners (`doc/records.md`) |
 
 `.ci/run` installs what it uses and calls `make test`. On a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 17 min 17 s, of which `make test` took 1023 s (the sign-off rows 494 s and the three planted faults 527 s), and ended with `SIGNOFF OPEN`. That run was made on commit b1e5419, and the commits after it change only documents. Two earlier clean-clone runs on the design before its last clean-up gave the same figures to the last digit. The only row that failed, `model_agreement`, is listed in `signoff/pending`.
 
