@@ -46,7 +46,7 @@ let vsup = @vdd[dc]
 * ------------------------------------------------------------------------------
 * The error is printed in mV, so that it keeps its digits near VDDA.
 * Operating points rather than a ramp, because a rising ramp leaves the
-* output lagging for tens of mV after it leaves the lower clamp.
+* output lagging by several mV after it leaves the lower clamp.
 let fol_step = 1e-3
 let fol_points = floor(vsup/fol_step + 0.5) + 1
 let fol_error = vector(1)
