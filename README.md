@@ -82,9 +82,11 @@ The main job is `make`, which runs every bench at tt and prints the results tabl
 | `make blocks` | block benches of the trim reference and DACs at the five corners and over mismatch |
 | `make offset-budget` | input-referred offset sensitivity of each matched group at tt, on the schematic |
 | `make crossings` | the shortest benches at the seven crossings of `benches/crossings/crossings.toml` |
+| `make records-trim` | offset and trim of 10,000 synthetic parts at tt with the compiled model, from the trim bench's samples of the last `signoff run` (`doc/records.md`) |
+| `make records-transfer` | follower error and open-loop transfer of the compiled model over the full input and output range at the five corners (`doc/records.md`) |
 
 CIRUN
 
 ## 5. Documents
 
-`doc/datasheet.md` is the datasheet. `doc/design_review.rst` records the review findings and the test that covers each. `doc/design_notes.md` keeps each design failure met with its cause and fix, and the offset budget. `doc/crossings.md` records the crossings run, and `model/README.md` the model's equations and parameters.
+`doc/datasheet.md` is the datasheet. `doc/design_review.rst` records the review findings and the test that covers each. `doc/design_notes.md` keeps each design failure met with its cause and fix, and the offset budget. `doc/crossings.md` records the crossings run, `doc/records.md` the model records, and `model/README.md` the model's equations and parameters.
