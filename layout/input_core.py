@@ -473,9 +473,9 @@ def groups():
     # Degeneration resistors, each side interleaved with the other. A series
     # pair is turned so that its middle node stays in one channel.
     def pair_side(a, b, a2, b2, common):
-        return [Resistor(36, a, a2), Resistor(36, b, b2), Resistor(36, b, b2),
-                Resistor(36, a, a2), Resistor(36, common, a2), Resistor(36, common, b2),
-                Resistor(36, common, b2), Resistor(36, common, a2)]
+        return [Resistor(45, a, a2), Resistor(45, b, b2), Resistor(45, b, b2),
+                Resistor(45, a, a2), Resistor(45, common, a2), Resistor(45, common, b2),
+                Resistor(45, common, b2), Resistor(45, common, a2)]
     fold = [Resistor(52, "sfa", "sfa2"), Resistor(52, "sfb", "sfb2"),
             Resistor(52, "vssa", "sfb2"), Resistor(52, "vssa", "sfa2")]
     fold_ref = [Resistor(52, "sgf1", "sgf2"), Resistor(52, "sgf3", "sgf2"),

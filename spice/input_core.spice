@@ -28,16 +28,16 @@ xmn3b sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as
 xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * pair degeneration
-* Each side is two parallel cells in series with two more, 2.1 kOhm. The
+* Each side is two parallel cells in series with two more, 2.6 kOhm. The
 * cells are placed in one row as A1 B1 B2 A2 A3 B3 B4 A4 (common centroid).
-xrna1 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=36  $ flattens the handover peak, four wide cells a side for 0.07 mV of offset
-xrnb1 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrnb2 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrna2 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrna3 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrnb3 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrnb4 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrna4 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrna1 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=45  $ flattens the handover peak and evens the plateaus cold and hot, four wide cells a side for about 0.08 mV of offset
+xrnb1 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrnb2 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrna2 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrna3 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrnb3 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrnb4 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrna4 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
 
 * ------------------------------------------------------------------------------
 * PMOS pair, switch and tail (n-well at sp)
@@ -52,14 +52,14 @@ xmp3b sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as
 xmp3c sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * pair degeneration, arranged as on the NMOS side
-xrpa1 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=36  $ equal to the NMOS side
-xrpb1 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrpb2 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrpa2 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrpa3 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrpb3 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrpb4 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
-xrpa4 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=36
+xrpa1 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=45  $ equal to the NMOS side
+xrpb1 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpb2 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpa2 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpa3 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpb3 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpb4 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpa4 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
 
 * ------------------------------------------------------------------------------
 * Bottom fold sources

@@ -16,7 +16,7 @@
 * ramp ends.
 
 .subckt trim_reference vdda vssa outn outp
-.param segment_length = 421
+.param segment_length = 521
 
 * ------------------------------------------------------------------------------
 * Bandgap core
