@@ -151,3 +151,15 @@ A listed parent hides its children's layouts. The trim bench named `opamp_rrio` 
 ## 31. The trim-DAC bit-weight fault
 
 `tests/faults/dac_msb_short.patch` draws the most significant bit of every coded DAC array with 15 units instead of 16. Applied to a copy, the trim bench at tt read a worst trimmed offset of 0.888 mV, 8 of the 30 samples above 0.5 mV, and nominal steps of 0.630 mV and 0.628 mV (`signoff sim signoff/opamp_rrio.toml trim --corner tt` on the patched copy). The model bench on the same copy fitted `step_n` = 0.6304 mV and `step_p` = 0.6285 mV against 0.6514 mV and 0.6494 mV on the clean design, and `vos_n0` moved from -0.061 mV to -0.712 mV because mid code carries one unit less (`signoff sim signoff/opamp_rrio.toml model --corner tt`, both runs). The model's agreement row still holds under the fault (1.90 % against 1.89 %), so the fault is judged on `offset_trimmed` in the sign-off.
+
+## 32. UGF flatness cold with res high, and hot
+
+On the extracted core (note 30) the crossings `ff_cold_3v6` and `ss_cold_rhigh` read 20.38 % and 19.77 % of UGF deviation (`signoff sim benches/crossings/crossings.toml ac_cm`), against 20.7 % and 20.2 % on the schematic. At `ff_cold_3v6` the UGF sat at 4.13 MHz to 4.29 MHz wherever both pairs conduct (1.2 V to 2.1 V), against 4.65 MHz at the 0 V end and 4.95 MHz at the VDDA end. Cold, with res high, the pairs run near weak inversion, where a pair at four times its tail current gives more than twice the gm, so the single-pair plateaus stand above mid-supply. Hot, the opposite holds, and at `ff_hot` the plateaus sat below mid-supply with a dip to -15.4 % at VDDA. More source degeneration lowers a pair's gm more at four times its current than at its tail current, so it moves both cases the same way.
+
+| Attempt | Pair degeneration | ff_cold_3v6 | ss_cold_rhigh | ff_hot | tt | lowest ugf_min |
+|---|---|---|---|---|---|---|
+| 0 | l = 36, 2.1 kOhm a side | 20.4 % | 19.8 % | 15.4 % | 12.8 % | 4.55 MHz (sf_hot) |
+| 1 | l = 54, 3.1 kOhm | 13.2 % | 12.5 % | 20.7 % | 8.4 % | 3.81 MHz (sf_hot) |
+| 2 | l = 45, 2.6 kOhm | 16.4 % | see doc/crossings.md | 18.4 % | 10.4 % | 4.17 MHz (sf_hot) |
+
+Attempt 1 overshot, and `ff_hot` failed at its VDDA end. Attempt 2 is kept. The trim step goes as R_deg over the reference's segment length, so `segment_length` went from 421 um to 521 um with the cells, and the trim bench then read steps of 0.651 mV and 0.650 mV at tt without mismatch. Each attempt was run with `signoff sim` on the drawn core after `make layout` and an LVS match.
