@@ -163,3 +163,7 @@ On the extracted core (note 30) the crossings `ff_cold_3v6` and `ss_cold_rhigh` 
 | 2 | l = 45, 2.6 kOhm | 16.4 % | see doc/crossings.md | 18.4 % | 10.4 % | 4.17 MHz (sf_hot) |
 
 Attempt 1 overshot, and `ff_hot` failed at its VDDA end. Attempt 2 is kept. The trim step goes as R_deg over the reference's segment length, so `segment_length` went from 421 um to 521 um with the cells, and the trim bench then read steps of 0.651 mV and 0.650 mV at tt without mismatch. Each attempt was run with `signoff sim` on the drawn core after `make layout` and an LVS match.
+
+## 33. Well leakage at 125 C, estimated
+
+The extracted core carries the isolated p-well (sn) and the PMOS pair's n-well (sp) as Magic's junction capacitance, 279 fF to vdda and 344 fF to vssa, but no diodes, because the kit's diode models stopped the operating point when they were tried on the schematic. Their leakage was estimated from the kit's diode models instead. The p-well inside the deep n-well measures about 2,220 um2 (42.7 um by 51.9 um inside the n-well ring of `layout/input_core.py`). With `sky130_fd_pr__model__parasitic__diode_pw2dn` (js = 1.47e-17 A/um2, jsw = 7.41e-18 A/um, n = 1.079, eg = 1.17 eV, xti = 3) the saturation current grows by about 6.8e4 from 27 C to 125 C, which gives about 2.3 nA from sn into vdda. The n-well of the PMOS pair measures 2,756 um2 with 218 um of edge. The kit has no n-well-to-substrate diode among its combined models, and `sky130_fd_pr__model__parasitic__diode_ps2dn` (js = 6.10e-17 A/um2, jsw = 8.11e-16 A/um, xti = 1) was taken as the nearest, giving about 14 nA from vssa into sp. Both currents leave a common source node, so they shift a tail current (at least 11 uA at 125 C) by 0.13 % at most and add no offset. The drain and source junctions of every transistor are simulated through the extracted ad, as, pd and ps.
