@@ -38,4 +38,26 @@ Every figure of the run is given in the table below, with the limit of the row t
 
 ## 3. Misses
 
-The UGF flatness misses at -40 C with res and cap high, at both `ss` (3.0 V) and `ff` (3.6 V and 3.0 V). In each case the UGF has a narrow valley where the two pairs share the tail currents. At `ff_cold_3v6` and 3.0 V it reads 3.76 MHz at 1.36 V, against 4.2 MHz to 4.3 MHz near 0 V and 4.6 MHz from 1.8 V to VDDA. The mid-supply point at 1.5 V falls inside that valley, so the deviation is taken from its lowest value. The cause was not traced further in this run. Both cases are listed in `signoff/pending` under `crossing_cold_rhigh_flatness` and are not mended yet. Every other row holds at every crossing, and the lowest phase margin is 68.6 deg at `sf_cold_3v6`.
+The UGF flatness misses at -40 C with res and cap high, at both `ss` (3.0 V) and `ff` (3.6 V and 3.0 V). In each case the UGF has a narrow valley where the two pairs share the tail currents. At `ff_cold_3v6` and 3.0 V it reads 3.76 MHz at 1.36 V, against 4.2 MHz to 4.3 MHz near 0 V and 4.6 MHz from 1.8 V to VDDA. The mid-supply point at 1.5 V falls inside that valley, so the deviation is taken from its lowest value. The cause was not traced further in this run. Both cases were listed in `signoff/pending` and were mended by the longer degeneration of section 4. Every other row holds at every crossing, and the lowest phase margin is 68.6 deg at `sf_cold_3v6`.
+
+## 4. Rerun on the drawn core
+
+After `input_core` was drawn and its pair degeneration lengthened to l = 45 (design note 32), every bench of section 1 was run again at the seven crossings, with the core simulated from its extraction. `ac_cm` ran by `signoff sim benches/crossings/crossings.toml ac_cm` on the commit that lengthened the degeneration, the other benches by `signoff sim benches/crossings/crossings.toml startup no_latch swing follower large_step` on the commit that merged it, with the same netlists. The trim bench and the DAC block benches were again not run at the crossings. Every row holds at every crossing, as the table below shows.
+
+| Row | Limit | sf_cold_3v6 | fs_cold_3v6 | ss_cold_rhigh | ff_hot_3v0 | ff_hot_3v0_rhigh | ss_hot_3v0 | ff_cold_3v6 |
+|---|---|---|---|---|---|---|---|---|
+| `ugf_flatness` (%) | <= 20 | 10.5 | 10.0 | 15.6 | 18.2 | 8.6 | 18.9 | 16.4 |
+| `ugf_flatness_3v0` (%) | <= 20 | 12.7 | 11.4 | 15.6 | 18.2 | 8.6 | 18.9 | 18.5 |
+| `ugf_min` (MHz) | >= 3 | 6.52 | 6.61 | 3.61 | 6.95 | 4.23 | 7.03 | 3.61 |
+| `phase_margin` (deg) | >= 55 | 65.6 | 66.0 | 74.6 | 68.6 | 77.8 | 68.0 | 74.7 |
+| `dc_gain` (dB) | >= 75 | 102.5 | 101.2 | 98.0 | 87.7 | 91.6 | 89.1 | 100.9 |
+| `swing_low` (mV) | <= 150 | 33.1 | 32.7 | 44.2 | 25.2 | 35.6 | 25.3 | 51.0 |
+| `swing_high` (mV) | <= 150 | 13.7 | 12.7 | 10.1 | 43.6 | 27.1 | 48.7 | 8.9 |
+| `follower` (mV) | <= 5 | 0.094 | 0.093 | 0.143 | 0.108 | 0.154 | 0.123 | 0.156 |
+| `startup` (mV) | <= 10 | 0.030 | 0.039 | 0.024 | 0.159 | 0.110 | 0.185 | 0.025 |
+| `no_latch` (x) | <= 1.2 | 0.251 | 0.250 | 0.271 | 0.326 | 0.267 | 0.343 | 0.250 |
+| `no_switch_overlap` (x) | <= 0.1 | 7.3e-06 | 8.3e-06 | 5.3e-05 | 0.028 | 0.0031 | 0.043 | 1.1e-05 |
+| `large_step` (us) | <= 1.5 | 0.70 | 0.70 | 1.31 | 0.62 | 0.91 | 0.65 | 1.42 |
+| `trim_reference_start` (x) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+The UGF flatness is closest to its limit hot, at 18.9 % (`ss_hot_3v0`) and 18.2 % (`ff_hot_3v0`), and `large_step` at `ff_cold_3v6` (1.42 us against 1.5 us). The lowest phase margin is 65.6 deg at `sf_cold_3v6`.
