@@ -20,7 +20,7 @@ The plan of the amplifier was reviewed against the specification before design w
      - The square-law 1:3 handover peak is +15.5 % in gm, and moderate inversion with the ``sf`` mobility skew raises it towards +23 %, beyond the +/-20 % UGF limit.
      - Serious
      - Input pairs at L = 2 um with split source degeneration (about 2.9 kOhm a side), NMOS pair in an isolated p-well with its body at the common source, peak budgeted as the main term.
-     - ``ugf_flatness`` at five corners with the common mode in steps under 20 mV. The extracted-core row is pending until the core is drawn.
+     - ``ugf_flatness`` at five corners with the common mode in steps under 20 mV. Since the core was drawn the row simulates its extraction (clean-clone CI run of commit f49fe2d).
    * - R2
      - A follower at 0 V or VDDA rails its output into 50 kOhm to VDDA/2, so every small-signal row would read a railed stage.
      - Serious
@@ -40,12 +40,12 @@ The plan of the amplifier was reviewed against the specification before design w
      - The phase-margin budget did not close at ``ff_hot`` with Rz = 1/gm2.
      - Serious
      - Rz of about 3.9 kOhm in ``res_high_po`` (left-half-plane zero), gm2 about 1.1 mS, folding and mirror poles above 5 UGF.
-     - ``phase_margin`` at five corners. The crossings run is pending.
+     - ``phase_margin`` at five corners, and the crossings recorded in ``doc/crossings.md`` (lowest 65.6 deg at ``sf_cold_3v6``).
    * - R6
      - A configuration of kind models has no DRC, LVS or extraction.
      - Serious
      - The drawn input stage gets its own configuration of kind analog.
-     - Pending: the core is not drawn yet.
+     - ``signoff run signoff/input_core.toml`` in CI: DRC in KLayout and Magic, LVS, capacitance extraction, the row ``core_gm_flatness`` and the planted layout fault ``mirror_copy_on_unit``, which fails LVS. Every row of ``signoff/opamp_rrio.toml`` simulates the extracted core (clean-clone CI run of commit f49fe2d, ``SIGNOFF PASS`` on both configurations).
    * - R7
      - The trim span was one step short on the positive side.
      - Minor
@@ -65,7 +65,7 @@ The plan of the amplifier was reviewed against the specification before design w
      - The skewed corners are the reverse of their labels in this kit.
      - Minor
      - Corners are named by their effect, the gm/ID script notes the skew.
-     - The crossings run, which is pending.
+     - The crossings run recorded in ``doc/crossings.md``.
    * - R11
      - Several model loads per mismatch sample could exceed the CI time.
      - Minor
@@ -75,7 +75,7 @@ The plan of the amplifier was reviewed against the specification before design w
      - At 3.0 V and 125 C the switch centres are closer than the overlap rule at fast process, and a guard that acts at 3.0 V halves the UGF at the VDDA end.
      - Serious
      - Pairs and switches at L = 2 um near gm/ID = 10, switch references that follow each rail, the cross inhibit, and a guard trip below 3.0 V at every corner.
-     - Project row ``ugf_flatness_3v0``, ``ac_cm`` at 3.0 V at every corner (``ff`` at 125 C included). It reads 22.4 % at ``ff`` 125 C 3.0 V and is pending.
+     - Project row ``ugf_flatness_3v0``, ``ac_cm`` at 3.0 V at tt and ``ff_hot`` (the other corners run at 3.0 V already). It read 18.2 % at ``ff_hot`` at 3.0 V in the clean-clone CI run of commit f49fe2d, and 18.2 % at the crossing ``ff_hot_3v0``.
    * - S2
      - The trim bench used each sample's own DAC step, which a part on a tester does not have.
      - Serious
@@ -125,7 +125,7 @@ The plan of the amplifier was reviewed against the specification before design w
      - Generic ``res_high_po`` at w = 1 um has no drawn counterpart.
      - Minor
      - Every resistor of ``input_core`` is a ``res_high_po_5p73`` cell.
-     - The netlist now. LVS of ``input_core`` once it is drawn, which is pending.
+     - LVS of ``input_core`` in ``signoff run signoff/input_core.toml``, which matches every resistor as a ``res_high_po_5p73`` cell (clean-clone CI run of commit f49fe2d, ``SIGNOFF PASS`` on both configurations).
    * - F10
      - A dead trim reference leaves the follower error unchanged at mid code.
      - Minor

@@ -20,7 +20,34 @@
 
 ## 1. Results
 
-RESULTS
+The table below gives every row of both sign-off configurations with its worst figure over the five corners (over the 30 fixed-seed mismatch samples at tt for the offset rows), from the clean-clone CI run of commit f49fe2d described in section 4. Every figure simulates `input_core` from its extracted layout and the other blocks from their schematics. `signoff` labels such a row "met on the schematic" because not every block is drawn, and only `input_core` is drawn by design. `model_agreement` compares the Verilog-A model with that netlist. The datasheet, `doc/datasheet.md`, gives the least, typical and greatest figure of each row from the same run.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| `ugf_flatness` | <= 20 | 18.4 % | ff_hot | met |
+| `ugf_min` | >= 3 | 4.17 MHz | sf_hot | met |
+| `phase_margin` | >= 55 | 65.8 deg | ss_cold | met |
+| `dc_gain` | >= 75 | 85.8 dB | ff_hot | met |
+| `offset_trimmed` | <= 0.5 | 0.379 mV | tt sample 15 | met |
+| `offset_over_temperature` | <= 2.0 | 0.526 mV | tt sample 30 | met |
+| `offset_untrimmed` | reported | 4.98 mV | tt sample 17 | reported |
+| `cmrr_trimmed` | >= 70, stretch | 73.7 dB | tt sample 28 | met, stretch |
+| `swing_low` | <= 150 | 35.9 mV | sf_hot | met |
+| `swing_high` | <= 150 | 40.1 mV | ff_hot | met |
+| `supply_current` | <= 400 | 354 uA | tt | met |
+| `follower` | <= 5 | 0.157 mV | fs_hot | met |
+| `settling` | <= 1.0 | 0.372 us | tt | met |
+| `startup` | <= 10 | 0.186 mV | ff_hot | met |
+| `model_agreement` | <= 15 | 2.16 % | ff_hot | met |
+| `no_latch` | <= 1.2 | 0.343 x | ss_cold | met |
+| `no_switch_overlap` | <= 0.1 | 0.00711 x | fs_hot | met |
+| `ugf_flatness_3v0` | <= 20 | 18.2 % | ff_hot vdd=3.0 | met |
+| `large_step` | <= 1.5 | 0.928 us | sf_hot | met |
+| `trim_reference_start` | >= 0.9, <= 1.1 | 1 x | ff_hot | met |
+| `trim_step_drift` | <= 10 | 0.684 % | tt | met |
+| `core_gm_flatness` | <= 20 | 16.6 % | ff_hot | met |
+
+The rows from `no_latch` to `trim_step_drift` are the project's own, and `core_gm_flatness` is the row of `signoff/input_core.toml` on the core alone. Without mismatch the trim steps are 0.651 mV (NMOS pair) and 0.650 mV (PMOS pair) at 27 C. The untrimmed offset ranges from 0.18 mV to 4.98 mV over the 30 samples. 
 
 ## 2. Set-up and tests
 
@@ -85,7 +112,7 @@ The main job is `make`, which runs every bench at tt and prints the results tabl
 | `make records-trim` | offset and trim of 10,000 synthetic parts at tt with the compiled model, from the trim bench's samples of the last `signoff run` (`doc/records.md`) |
 | `make records-transfer` | follower error and open-loop transfer of the compiled model over the full input and output range at the five corners (`doc/records.md`) |
 
-CIRUN
+`.ci/run` installs what it uses and calls `make test`. On a clean clone of commit f49fe2d with an empty HOME on an 8-core machine, `.ci/run` took 27 min 21 s, of which `make test` took 1628 s: 143 Python tests passed, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, the layout fault caught) in about 90 s, and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (19 of 19 rows in 676 s, 4 of 4 planted faults caught in 875 s). The planted faults are `mirror_one_to_one` (fails `ugf_flatness`), `no_startup` (fails `startup`), `trim_reference_no_startup` (fails `trim_reference_start`) and `dac_msb_short` (fails `offset_trimmed`, and moves the model's fitted steps from 0.651 mV to 0.630 mV, design note 31) in `signoff/opamp_rrio.toml`, and `mirror_copy_on_unit` (fails LVS) in `signoff/input_core.toml`. The commits after that run change documents, the plots redrawn from that run, and `signoff/pending`, from which the well-leakage row was removed after the estimate of design note 33. `signoff/pending` is now empty.
 
 ## 5. Documents
 

@@ -31,14 +31,14 @@ The NMOS share is taken from the voltage steps across the two pairs' source dege
 
 ## 3. Agreement
 
-The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode. The specification requires the unity-gain frequencies to agree within 15 %. The table below gives the figures of `signoff sim signoff/opamp_rrio.toml model` at the five corners. `input_core` was simulated from its extracted layout and the other blocks from their schematics, which `signoff` reports as schematic figures.
+The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode. The specification requires the unity-gain frequencies to agree within 15 %. The table below gives the figures of the model bench in the clean-clone CI run of commit f49fe2d (`signoff run signoff/opamp_rrio.toml`). `input_core` was simulated from its extracted layout and the other blocks from their schematics, which `signoff` reports as schematic figures.
 
 | Corner | UGF at 0 V, model / transistors (MHz) | UGF at VDDA/2 (MHz) | UGF at VDDA (MHz) | `ugf_error_pct` |
 |---|---|---|---|---|
-| tt | 6.160 / 6.088 | 5.888 / 5.889 | 6.329 / 6.211 | 1.89 |
-| ss_cold | 7.298 / 7.219 | 7.543 / 7.546 | 7.874 / 7.790 | 1.10 |
-| ff_hot | 8.522 / 8.424 | 9.246 / 9.250 | 8.051 / 7.822 | 2.93 |
-| sf_hot | 4.808 / 4.835 | 4.748 / 4.748 | 4.610 / 4.607 | 0.56 |
-| fs_hot | 4.981 / 4.954 | 4.710 / 4.710 | 4.797 / 4.764 | 0.69 |
+| tt | 5.593 / 5.562 | 5.606 / 5.606 | 5.716 / 5.630 | 1.54 |
+| ss_cold | 6.737 / 6.687 | 7.210 / 7.212 | 7.211 / 7.118 | 1.30 |
+| ff_hot | 7.670 / 7.648 | 8.709 / 8.711 | 7.259 / 7.106 | 2.16 |
+| sf_hot | 4.328 / 4.378 | 4.493 / 4.493 | 4.147 / 4.173 | 1.15 |
+| fs_hot | 4.469 / 4.474 | 4.460 / 4.460 | 4.303 / 4.295 | 0.19 |
 
-The mid-supply point agrees by construction, because `cc` is taken from it. The two ends test the gm over the common mode, which comes from slow common-mode ramps with x held rather than from the AC runs. The model's trim steps equal the transistors' to within 0.01 µV (0.651 mV and 0.649 mV at tt).
+The mid-supply point agrees by construction, because `cc` is taken from it. The two ends test the gm over the common mode, which comes from slow common-mode ramps with x held rather than from the AC runs. The model's trim steps equal the transistors' to within 0.01 µV (0.651 mV and 0.650 mV at tt in that run).
