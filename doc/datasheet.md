@@ -126,7 +126,7 @@ where `measured.txt` holds the four lines `vos_n_mv = ...`, `vos_p_mv = ...`, `s
 
 ## 8. Plots
 
-The plots below are drawn by `make plots` from the figures that the benches print, on the extracted core.
+The plots below are drawn by `make plots` from the figures that the benches print, on the extracted core, from the clean-clone CI run of commit f49fe2d and the bode and step benches run on the same design.
 
 ![UGF and phase margin over the common mode](ugf_pm_cm.png)
 
