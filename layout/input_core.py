@@ -140,6 +140,12 @@ class Mos:
         self.width = nf * l + (nf + 1) * SD
         self.height = w
 
+    def leaving(self):
+        """(net, up) of each pin in the order that draw returns them."""
+        strips = [(self.source, False) if k % 2 == 0 else (self.drain, True)
+                  for k in range(self.nf + 1)]
+        return [(self.gate, True)] + strips
+
     def draw(self, canvas, x0, y0):
         pins = []
         w, l = self.w, self.l
@@ -195,6 +201,9 @@ class Resistor:
         self.width = RES_WIDTH
         self.height = l + 2 * RES_HEAD
 
+    def leaving(self):
+        return [(self.bottom, False), (self.top, True)]
+
     def draw(self, canvas, x0, y0):
         x1 = x0 + RES_WIDTH
         y1 = y0 + self.height
@@ -223,6 +232,10 @@ class Resistor:
 # ------------------------------------------------------------------------------
 # Rows, groups and the bus
 # ------------------------------------------------------------------------------
+def channel_span(tracks):
+    return CHANNEL_CLEAR + tracks * TRACK_PITCH if tracks else 0.0
+
+
 class Channel:
     """Metal 2 tracks of the nets that leave one side of a row."""
 
@@ -232,7 +245,7 @@ class Channel:
         for i, net in enumerate(nets):
             offset = CHANNEL_CLEAR + i * TRACK_PITCH
             self.y[net] = base + offset if up else base - offset
-        self.span = CHANNEL_CLEAR + len(nets) * TRACK_PITCH if nets else 0.0
+        self.span = channel_span(len(nets))
         self.reach = {}
 
     def connect(self, canvas, pin):
@@ -243,15 +256,14 @@ class Channel:
         self.reach[pin.net] = (min(low, pin.x), max(high, pin.x))
 
 
-def first_seen(pins):
-    nets = []
-    for pin in pins:
-        if pin.net not in nets:
-            nets.append(pin.net)
-    return nets
+def row_nets(units, extra_down=()):
+    """Nets of the channels below and above a row, each in order of first use."""
+    pins = dict.fromkeys(pin for unit in units for pin in unit.leaving())
+    down = list(extra_down) + [net for net, up in pins if not up and net not in extra_down]
+    return down, [net for net, up in pins if up]
 
 
-def draw_row(canvas, units, x0, y0, extra_up=(), extra_down=()):
+def draw_row(canvas, units, x0, y0, extra_down=()):
     """Places units left to right above the row's lower channel, from y0 up.
 
     Returns the row's two channels, its top, its width and the bottom of its
@@ -262,19 +274,8 @@ def draw_row(canvas, units, x0, y0, extra_up=(), extra_down=()):
         bottom, top = unit.extent()
         low, high = min(low, bottom), max(high, top)
 
-    # Pins are found by a dry run so that the channel below knows its nets.
-    probe = Canvas("probe")
-    pins = []
-    x = x0
-    for unit in units:
-        pins += unit.draw(probe, x, 0.0)
-        x += unit.width + (RES_GAP if unit.kind == "r" else UNIT_GAP)
-    down = list(extra_down) + [n for n in first_seen([p for p in pins if not p.up])
-                               if n not in extra_down]
-    up = list(extra_up) + [n for n in first_seen([p for p in pins if p.up])
-                           if n not in extra_up]
-    below = Channel(down, 0.0, False)
-    base = y0 + below.span - low
+    down, up = row_nets(units, extra_down)
+    base = y0 + channel_span(len(down)) - low
     below = Channel(down, base + low, False)
 
     pins = []
@@ -505,10 +506,9 @@ def build(name="input_core"):
     height = y - 1.0
 
     # nets that leave their channel, and every port, reach the bus
-    planned = [Channel(row_nets, 0.0, True) for row_nets in plan(right)]
     seen = {}
-    for channel in channels + planned:
-        for net in channel.nets:
+    for nets in [channel.nets for channel in channels] + planned_nets(right):
+        for net in nets:
             seen[net] = seen.get(net, 0) + 1
     bused = [net for net in BUS_ORDER if seen.get(net, 0) > 1 or net in PORTS]
     missing = [net for net in seen if (seen[net] > 1 or net in PORTS) and net not in bused]
@@ -574,15 +574,12 @@ def build(name="input_core"):
     return canvas.cell
 
 
-def plan(groups):
-    """Nets of every channel that the groups will have, by a dry run."""
-    probe = Canvas("probe")
+def planned_nets(groups):
+    """Nets of every channel that the groups will have, before they are drawn."""
     nets = []
-    y = 0.0
     for group in groups:
-        for channel in group.draw(probe, 0.0, y):
-            nets.append(channel.nets)
-        y += group.height + 1.0
+        for i, row in enumerate(group.rows):
+            nets += row_nets(row, group.ring_nets if i == 0 else ())
     return nets
 
 
