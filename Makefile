@@ -95,7 +95,7 @@ plots: netlists layout-plot
 	rm -rf build/plots
 	signoff sim $(PLOTS) bode --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j $(JOBS) --out build/plots/bode
 	signoff sim $(PLOTS) step --corner tt -j $(JOBS) --out build/plots/step
-	$(PYTHON) plots/plots.py build/signoff/opamp_rrio --plots build/plots --doc doc
+	$(PYTHON) -m plots.plots build/signoff/opamp_rrio --plots build/plots --doc doc
 
 # model parameters at each corner, and the trim steps over mismatch
 # A folder left by an earlier run is kept, so a signoff run that holds

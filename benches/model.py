@@ -11,10 +11,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from printed import parse
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "opamp_rrio.osdi"
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 GM_POINT = re.compile(r"^gm_point\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 # fixture load, as in benches/model_ac.sp
@@ -33,21 +34,6 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Sessions
 # ------------------------------------------------------------------------------
-
-def parse(text):
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if math.isfinite(value):
-            values[match.group(1)] = value
-    return values
-
 
 def run_session(directory, name, includes):
     directory.mkdir(exist_ok=True)

@@ -5,14 +5,14 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from printed import parse
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 OUTPUT_SHIFT_MAX_MV = 50
 REPEAT_TOLERANCE_MV = 1e-3
@@ -32,21 +32,6 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Session
 # ------------------------------------------------------------------------------
-
-def parse(text):
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if math.isfinite(value):
-            values[match.group(1)] = value
-    return values
-
 
 def run_session(directory):
     top = directory / "trim_top.sp"

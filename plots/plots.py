@@ -5,7 +5,6 @@
 """Draws the datasheet plots from a signoff run folder and the plot benches."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -16,8 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from benches.printed import parse  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^(\d+)\t(.*)$")
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 DPI = 110
@@ -42,17 +42,7 @@ def read(path):
 
 
 def figures(path):
-    values = {}
-    for line in read(path).splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(value):
-                values[match.group(1)] = value
-    return values
+    return parse(read(path))
 
 
 def figure(values, name, path):

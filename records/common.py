@@ -2,7 +2,6 @@
 # records/common.py: logs, model sessions and statistics for the records
 # ==============================================================================
 
-import math
 import os
 import re
 import subprocess
@@ -12,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.printed import parse as parse_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "opamp_rrio.osdi"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 
 
@@ -27,21 +27,6 @@ class RecordError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Logs
 # ------------------------------------------------------------------------------
-
-def parse_figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if math.isfinite(value):
-            values[match.group(1)] = value
-    return values
-
 
 def require(values, names, where):
     missing = [name for name in names if name not in values]

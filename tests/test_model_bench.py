@@ -4,11 +4,16 @@
 
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
+
+# The bench scripts import their sibling modules, as they do when run from
+# benches/. Appended, so that the trim package still comes first.
+sys.path.append(str(REPO / "benches"))
 
 SPEC = importlib.util.spec_from_file_location("model_bench", REPO / "benches" / "model.py")
 bench = importlib.util.module_from_spec(SPEC)
