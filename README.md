@@ -112,7 +112,7 @@ The main job is `make`, which runs every bench at tt and prints the results tabl
 | `make records-trim` | offset and trim of 10,000 synthetic parts at tt with the compiled model, from the trim bench's samples of the last `signoff run` (`doc/records.md`) |
 | `make records-transfer` | follower error and open-loop transfer of the compiled model over the full input and output range at the five corners (`doc/records.md`) |
 
-`.ci/run` installs what it uses and calls `make test`. On a clean clone of commit f49fe2d with an empty HOME on an 8-core machine, `.ci/run` took 27 min 21 s, of which `make test` took 1628 s: 143 Python tests passed, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, the layout fault caught) in about 90 s, and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (19 of 19 rows in 676 s, 4 of 4 planted faults caught in 875 s). The planted faults are `mirror_one_to_one` (fails `ugf_flatness`), `no_startup` (fails `startup`), `trim_reference_no_startup` (fails `trim_reference_start`) and `dac_msb_short` (fails `offset_trimmed`, and moves the model's fitted steps from 0.651 mV to 0.630 mV, design note 31) in `signoff/opamp_rrio.toml`, and `mirror_copy_on_unit` (fails LVS) in `signoff/input_core.toml`. The commits after that run change documents, the plots redrawn from that run, and `signoff/pending`, from which the well-leakage row was removed after the estimate of design note 33. `signoff/pending` is now empty.
+`.ci/run` installs what it uses and calls `make test`. On a clean clone of commit f49fe2d with an empty HOME on an 8-core machine, `.ci/run` took 27 min 21 s, of which `make test` took 1628 s: 143 Python tests passed, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, the layout fault caught) in about 90 s, and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (19 of 19 rows in 676 s, 4 of 4 planted faults caught in 875 s). The planted faults are `mirror_one_to_one` (fails `ugf_flatness`), `no_startup` (fails `startup`), `trim_reference_no_startup` (fails `trim_reference_start`) and `dac_msb_short` (fails `offset_trimmed`, and moves the model's fitted steps from 0.651 mV to 0.630 mV, design note 31) in `signoff/opamp_rrio.toml`, and `mirror_copy_on_unit` (fails LVS) in `signoff/input_core.toml`. The commits after that run change documents, the plots redrawn from that run, and `signoff/pending`, from which the well-leakage row was removed after the estimate of design note 33. `signoff/pending` is now empty. A second clean-clone `.ci/run` on commit 5cc9792, after the layout script and the figure parsers were simplified, took 29 min 9 s (`make test` 1733 s, sign-off rows 794 s, faults 847 s), ended with `SIGNOFF PASS` on both configurations, printed the empty `signoff/pending`, and gave every figure of `signoff/opamp_rrio.toml` equal to the first run's to the last printed digit.
 
 ## 5. Documents
 
