@@ -2,14 +2,25 @@
 # Makefile: benches, tables and sign-off of opamp_rrio
 # ==============================================================================
 
-PYTHON        ?= python3
 CONFIG        := signoff/opamp_rrio.toml
+CORE_CONFIG   := signoff/input_core.toml
 CROSSINGS     := benches/crossings/crossings.toml
 OFFSET_BUDGET := benches/offset_budget.toml
 PLOTS         := benches/plots.toml
-BENCHES       := ac_cm swing idd follower settle startup no_latch large_step trim model
+BENCHES       := ac_cm swing idd follower settle startup no_latch large_step dac_linearity trim model
+CORE_BENCHES  := core_gm
 CORNER        ?= tt
-JOBS          ?= 4
+JOBS          ?= $(shell nproc)
+
+# Python environment
+# The venv is made once from the system interpreter, so that an empty HOME
+# does not matter, and is made again only when requirements.txt changes.
+# Benches that signoff runs call python3 from PATH, so the venv goes first.
+BASE_PYTHON   ?= /usr/bin/python3
+VENV          := build/venv
+VENV_READY    := $(VENV)/.ready
+PYTHON        := $(VENV)/bin/python3
+export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # model records, outside CI
 SIGNOFF_RUN   ?= build/signoff/opamp_rrio
@@ -22,7 +33,7 @@ CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_
 CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
 
 .PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots characteristics \
-        records-trim records-transfer test unit signoff pending clean
+        records-trim records-transfer table-macro table-core test unit signoff pending venv clean
 
 # signoff sim on a configuration, then its table
 # A failing bench must not hide the others, so the exit status is kept until
@@ -36,15 +47,32 @@ define sim_table
 	exit $$status
 endef
 
-# every bench at one corner, then the results table
+# every bench at one corner, then the results tables
 all: netlists layout model
+	@status=0; \
+	$(MAKE) --no-print-directory table-macro || status=1; \
+	$(MAKE) --no-print-directory table-core || status=1; \
+	exit $$status
+
+table-macro:
 	$(call sim_table,$(CONFIG),$(BENCHES),$(CORNER),build/make)
 
-netlists:
+table-core:
+	$(call sim_table,$(CORE_CONFIG),$(CORE_BENCHES),$(CORNER),build/make_core)
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlists: $(VENV_READY)
 	$(PYTHON) spice/trim_dac.py --check
 
 # drawn input core, simulated from its extraction wherever the macro is
-layout:
+layout: $(VENV_READY)
 	$(PYTHON) layout/input_core.py --out build/gds/input_core.gds
 
 # Verilog-A model, loaded by the model bench
@@ -56,7 +84,7 @@ layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/input_core.gds doc/input_core_layout.png \
 	  --title "input_core, drawn by layout/input_core.py"
 
-gmid:
+gmid: $(VENV_READY)
 	$(PYTHON) gmid/gmid.py
 
 blocks:
@@ -70,7 +98,7 @@ blocks:
 crossings: netlists layout
 	$(call sim_table,$(CROSSINGS),$(CROSSING_BENCHES),$(CROSSING_CORNERS),build/crossings)
 
-unit:
+unit: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout model
@@ -86,7 +114,7 @@ offset-budget: netlists
 	@grep -E '^(cm_v|group|x|sigma_)' build/offset_budget/spec/offset_budget/tt/run.log
 
 # electrical characteristics of the datasheet from the last signoff runs
-characteristics:
+characteristics: $(VENV_READY)
 	$(PYTHON) plots/characteristics.py --config signoff/opamp_rrio.toml signoff/input_core.toml \
 	  --run build/signoff/opamp_rrio build/signoff/input_core
 
