@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/model.py: fits the Verilog-A model and checks its UGF
+# benches/model.py: fits the Verilog-A model from block benches
 # ==============================================================================
 
-import cmath
 import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from printed import parse
 
@@ -25,6 +26,18 @@ LOAD_CAPACITANCE = 10e-12
 # common-mode step of benches/model_gm.sp
 GM_STEP_V = 0.01
 OUTPUT_SHIFT_MAX_MV = 50
+
+# Bias reference, 10 uA at tt and 21 uA at ff_hot. The window is wide because
+# the check only has to catch a reference that did not start.
+BIAS_MIN_UA = 2.5
+BIAS_MAX_UA = 40
+
+# ac sweeps of benches/model_gm.sp and benches/model_stage.sp, and the fitted band
+SWEEP_START_HZ = 1e3
+SWEEP_STOP_HZ = 1e9
+SWEEP_PER_DECADE = 10
+FIT_BAND_HZ = (1e3, 1e8)
+FIT_RMS_MAX_PCT = 10
 
 
 class BenchError(RuntimeError):
@@ -57,6 +70,10 @@ def transistor_includes(deck, with_macro=True):
     return includes + [BENCHES / deck]
 
 
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
 def require(values, names, where):
     missing = [name for name in names if name not in values]
     if missing:
@@ -68,37 +85,45 @@ def check_flag(values, name, where):
         raise BenchError(f"{where}: {name} is not 1, an operating point or measure failed")
 
 
+def check_shift(value, where):
+    if abs(value) > OUTPUT_SHIFT_MAX_MV:
+        raise BenchError(f"{where}: the output left VDDA/2 by more than "
+                         f"{OUTPUT_SHIFT_MAX_MV} mV")
+
+
+def check_bias(values, names, where):
+    for name in names:
+        if not BIAS_MIN_UA <= values[name] <= BIAS_MAX_UA:
+            raise BenchError(f"{where}: bias reference at {values[name]:.3g} uA, outside "
+                             f"{BIAS_MIN_UA} to {BIAS_MAX_UA} uA")
+
+
 def read_trim(values, where):
     require(values, ("all_solved", "step_n_mv", "step_p_mv", "vos_n0_mv", "vos_p0_mv",
                      "end_shift_mv"), where)
     check_flag(values, "all_solved", where)
-    if values["end_shift_mv"] > OUTPUT_SHIFT_MAX_MV:
-        raise BenchError(f"{where}: the output left VDDA/2 by more than "
-                         f"{OUTPUT_SHIFT_MAX_MV} mV at mid code")
+    check_shift(values["end_shift_mv"], where)
     if values["step_n_mv"] <= 0 or values["step_p_mv"] <= 0:
         raise BenchError(f"{where}: a trim step is not positive")
 
 
 def read_ac(values, where):
     names = ("all_solved", "all_found", "out_dev_mv", "ugf_mid_mhz", "ugf_low_mhz",
-             "ugf_high_mhz", "gain_mid_db", "idd_mid_ua")
+             "ugf_high_mhz", "pm_mid_deg", "gain_mid_db")
     require(values, names, where)
     check_flag(values, "all_solved", where)
     check_flag(values, "all_found", where)
-    if values["out_dev_mv"] > OUTPUT_SHIFT_MAX_MV:
-        raise BenchError(f"{where}: the output left VDDA/2 by more than "
-                         f"{OUTPUT_SHIFT_MAX_MV} mV")
+    check_shift(values["out_dev_mv"], where)
 
 
 def read_gm(values, text, vdd):
     where = "model_gm"
-    require(values, ("op_solved", "out_shift_mv", "gm2_us", "go2_us", "gm_points"), where)
+    require(values, ("op_solved", "out_shift_mv", "bias_ua", "idd_ua", "gm_points"), where)
     check_flag(values, "op_solved", where)
-    if abs(values["out_shift_mv"]) > OUTPUT_SHIFT_MAX_MV:
-        raise BenchError(f"{where}: the output left VDDA/2 by more than "
-                         f"{OUTPUT_SHIFT_MAX_MV} mV")
-    if values["gm2_us"] <= 0 or values["go2_us"] <= 0:
-        raise BenchError(f"{where}: the output stage was not read")
+    check_shift(values["out_shift_mv"], where)
+    check_bias(values, ("bias_ua",), where)
+    if values["idd_ua"] <= 0:
+        raise BenchError(f"{where}: no supply current")
     points = []
     for line in text.splitlines():
         match = GM_POINT.match(line)
@@ -116,19 +141,44 @@ def read_gm(values, text, vdd):
         raise BenchError(f"{where}: the sweep does not run from 0 V to VDDA")
     if min(point[1] for point in points) <= 0:
         raise BenchError(f"{where}: the core delivers no current into x")
+    if not all(0 <= point[2] <= 1 for point in points):
+        raise BenchError(f"{where}: an NMOS share lies outside 0 to 1")
     return points
 
 
-def read_loop(path):
-    loop = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 3:
-            frequency, real, imaginary = (float(field) for field in fields)
-            loop.append((frequency, complex(real, imaginary)))
-    if len(loop) < 20:
-        raise BenchError(f"{path.name}: no loop gain was written")
-    return loop
+def read_stage(values):
+    where = "model_stage"
+    require(values, ("stage_solved", "stage_out_shift_mv", "stage_bias_min_ua",
+                     "stage_bias_max_ua"), where)
+    check_flag(values, "stage_solved", where)
+    check_shift(values["stage_out_shift_mv"], where)
+    check_bias(values, ("stage_bias_min_ua", "stage_bias_max_ua"), where)
+
+
+def read_response(path):
+    """Frequency and complex value of one wrdata file of the ac sweep."""
+    rows = []
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            try:
+                if len(fields) != 3:
+                    raise ValueError
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise BenchError(f"{path.name}: unreadable line '{line.strip()}'") from None
+    expected = round(SWEEP_PER_DECADE * math.log10(SWEEP_STOP_HZ / SWEEP_START_HZ)) + 1
+    if len(rows) != expected:
+        raise BenchError(f"{path.name}: {len(rows)} of {expected} frequencies")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: a value is not a number")
+    frequency = data[:, 0]
+    if (abs(frequency[0] / SWEEP_START_HZ - 1) > 1e-6
+            or abs(frequency[-1] / SWEEP_STOP_HZ - 1) > 1e-6):
+        raise BenchError(f"{path.name}: the sweep does not run from {SWEEP_START_HZ:g} Hz "
+                         f"to {SWEEP_STOP_HZ:g} Hz")
+    return frequency, data[:, 1] + 1j * data[:, 2]
 
 
 # ------------------------------------------------------------------------------
@@ -136,142 +186,197 @@ def read_loop(path):
 # ------------------------------------------------------------------------------
 
 def logistic(u):
-    if u > 40:
-        return 1.0
-    if u < -40:
-        return 0.0
-    return 1.0 / (1.0 + math.exp(-u))
-
-
-def handovers(p, vcm, vdd):
-    on_n = logistic((vcm - p["v_low"]) / p["width_low"])
-    off_p = logistic((vcm - (vdd - p["v_high"])) / p["width_high"])
-    return on_n, off_p
+    u = np.asarray(u, dtype=float)
+    middle = 1 / (1 + np.exp(-np.clip(u, -40, 40)))
+    return np.where(u > 40, 1.0, np.where(u < -40, 0.0, middle))
 
 
 def pair_gm(p, vcm, vdd):
-    on_n, off_p = handovers(p, vcm, vdd)
+    on_n = logistic((vcm - p["v_low"]) / p["width_low"])
+    off_p = logistic((vcm - (vdd - p["v_high"])) / p["width_high"])
     gm_n = p["gm_n_mid"] * on_n + (p["gm_n_end"] - p["gm_n_mid"]) * off_p
     gm_p = p["gm_p_mid"] * (1 - off_p) + (p["gm_p_end"] - p["gm_p_mid"]) * (1 - on_n)
-    return gm_n, gm_p, on_n, off_p
+    peak = 1 + 4 * p["peak_low"] * on_n * (1 - on_n) + 4 * p["peak_high"] * off_p * (1 - off_p)
+    return gm_n, gm_p, peak
 
 
-def loop_gain(p, frequency):
-    s = 2j * math.pi * frequency
-    gx = 1 / p["r1"] + s * p["c1"]
-    go = 1 / p["r2"] + 1 / LOAD_RESISTANCE + s * LOAD_CAPACITANCE
-    miller = s * p["cc"] / (1 + s * p["cc"] * p["rz"])
-    return p["gm_mid"] * (p["gm2"] - miller) / (go * gx + miller * (go + gx + p["gm2"]))
+def total_gm(p, vcm, vdd):
+    gm_n, gm_p, peak = pair_gm(p, vcm, vdd)
+    return (gm_n + gm_p) * peak
+
+
+def miller_branch(frequency, cc, rz):
+    s = 2j * np.pi * np.asarray(frequency)
+    return s * cc / (1 + s * cc * rz)
 
 
 # ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
 
-def grid_search(cost, first, second, rounds=3):
-    """Coarse-to-fine search of two parameters, each given as (low, high, count)."""
-    best = None
-    for _ in range(rounds):
-        (low_a, high_a, count_a), (low_b, high_b, count_b) = first, second
-        for i in range(count_a):
-            a = low_a + (high_a - low_a) * i / (count_a - 1)
-            for j in range(count_b):
-                b = low_b + (high_b - low_b) * j / (count_b - 1)
-                value = cost(a, b)
-                if best is None or value < best[0]:
-                    best = (value, a, b)
-        span_a = 2 * (high_a - low_a) / (count_a - 1)
-        span_b = 2 * (high_b - low_b) / (count_b - 1)
-        first = (best[1] - span_a, best[1] + span_a, count_a)
-        second = (best[2] - span_b, best[2] + span_b, count_b)
-    return best[1], best[2]
+def least_squares(residuals, start, iterations=200):
+    """Levenberg-Marquardt with a forward-difference Jacobian."""
+    with np.errstate(all="ignore"):
+        return levenberg_marquardt(residuals, start, iterations)
 
 
-def peak_factor(p, on_n, off_p):
-    return 1 + 4 * p["peak_low"] * on_n * (1 - on_n) + 4 * p["peak_high"] * off_p * (1 - off_p)
+def levenberg_marquardt(residuals, start, iterations):
+    x = np.array(start, dtype=float)
+    r = residuals(x)
+    cost = float(r @ r)
+    if not math.isfinite(cost):
+        raise BenchError("the fit starts from a point that is not a number")
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, x.size))
+        for k in range(x.size):
+            step = 1e-7 * max(1.0, abs(x[k]))
+            shifted = x.copy()
+            shifted[k] += step
+            jacobian[:, k] = (residuals(shifted) - r) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        diagonal = np.diag(normal)
+        scale = np.diag(np.maximum(diagonal, 1e-12 * np.max(diagonal) + 1e-300))
+
+        # raise the damping until a step lowers the cost
+        for _ in range(40):
+            trial = x - np.linalg.solve(normal + damping * scale, gradient)
+            trial_r = residuals(trial)
+            trial_cost = float(trial_r @ trial_r)
+            if math.isfinite(trial_cost) and trial_cost <= cost:
+                break
+            damping *= 4
+        else:
+            break
+        done = cost - trial_cost <= 1e-12 * cost
+        x, r, cost = trial, trial_r, trial_cost
+        damping = max(damping / 3, 1e-12)
+        if done:
+            break
+    return x, cost
 
 
-def solve_plateaus(p, ends, vdd):
-    """Plateau levels that give each pair's measured gm at 0 V, VDDA/2 and VDDA."""
-    measured = {}
-    for name, (vcm, gm, share) in ends.items():
-        on_n, off_p = handovers(p, vcm, vdd)
-        scale = gm / peak_factor(p, on_n, off_p)
-        measured[name] = (share * scale, (1 - share) * scale, on_n, off_p)
+def fit_compensation(frequency, admittance):
+    """Input capacitance, Cc and Rz from the admittance at x with the output held,
+    Y = s Cin + s Cc / (1 + s Cc Rz), over the fitted band."""
+    band = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+    f, y = frequency[band], admittance[band]
+    omega = 2 * np.pi * f
 
-    # gm_n = gm_n_mid (on_n - off_p) + gm_n_end off_p
-    n_mid, _, on_mid, off_mid = measured["mid"]
-    n_end, _, on_end, off_end = measured["vdda"]
-    determinant = (on_mid - off_mid) * off_end - (on_end - off_end) * off_mid
-    if abs(determinant) < 1e-3:
-        raise BenchError("the NMOS pair's plateaus cannot be separated")
-    p["gm_n_mid"] = (n_mid * off_end - n_end * off_mid) / determinant
-    p["gm_n_end"] = ((on_mid - off_mid) * n_end - (on_end - off_end) * n_mid) / determinant
+    # start from the branch alone at the top of the band and the sum at its foot
+    total = y[0].imag / omega[0]
+    if total <= 0 or y[-1].real <= 0:
+        raise BenchError("model_stage: the admittance at x shows no Miller branch")
+    start = np.log([0.1 * total, 0.9 * total, 1 / y[-1].real])
 
-    # gm_p = gm_p_mid (on_n - off_p) + gm_p_end (1 - on_n)
-    _, p_mid, on_mid, off_mid = measured["mid"]
-    _, p_end, on_end, off_end = measured["vssa"]
-    determinant = (on_mid - off_mid) * (1 - on_end) - (on_end - off_end) * (1 - on_mid)
-    if abs(determinant) < 1e-3:
-        raise BenchError("the PMOS pair's plateaus cannot be separated")
-    p["gm_p_mid"] = (p_mid * (1 - on_end) - p_end * (1 - on_mid)) / determinant
-    p["gm_p_end"] = ((on_mid - off_mid) * p_end - (on_end - off_end) * p_mid) / determinant
+    def residuals(x):
+        c_in, cc, rz = np.exp(x)
+        error = (1j * omega * c_in + miller_branch(f, cc, rz) - y) / abs(y)
+        return np.concatenate([error.real, error.imag])
 
-    if min(p["gm_p_end"], p["gm_n_end"], p["gm_n_mid"], p["gm_p_mid"]) <= 0:
-        raise BenchError("a pair shows no gm at its plateau")
+    x, cost = least_squares(residuals, start)
+    c_in, cc, rz = np.exp(x)
+    rms = 100 * math.sqrt(cost / f.size)
+    if not rms <= FIT_RMS_MAX_PCT:
+        raise BenchError(f"model_stage: the fit misses the admittance at x by {rms:.3g} % rms")
 
-
-def fit_handover(p, subset, position_name, width_name, vdd):
-    """Position and width of one handover from the NMOS share around it."""
-    def cost(position, log_width):
-        trial = dict(p, **{position_name: position, width_name: math.exp(log_width)})
-        error = 0.0
-        for vcm, _, share in subset:
-            gm_n, gm_p, _, _ = pair_gm(trial, vcm, vdd)
-            error += (gm_n / (gm_n + gm_p) - share) ** 2
-        return error
-
-    position, log_width = grid_search(cost, (0.0, vdd / 2, 34),
-                                      (math.log(0.005), math.log(0.5), 12))
-    p[position_name], p[width_name] = position, math.exp(log_width)
+    # a corner outside the band leaves Cc or Rz unmeasured
+    corner = 1 / (2 * math.pi * cc * rz)
+    if not FIT_BAND_HZ[0] < corner < FIT_BAND_HZ[1]:
+        raise BenchError(f"model_stage: the Miller branch's corner, {corner:.3g} Hz, lies "
+                         "outside the fitted band")
+    return {"c_in": c_in, "cc": cc, "rz": rz, "rms_pct": rms}
 
 
-def fit_peaks(p, points, vdd):
-    """Handover peaks, least squares on the relative gm excess."""
-    sums = [0.0] * 5
-    for vcm, gm, _ in points:
-        gm_n, gm_p, on_n, off_p = pair_gm(p, vcm, vdd)
-        bump_low = 4 * on_n * (1 - on_n)
-        bump_high = 4 * off_p * (1 - off_p)
-        excess = gm / (gm_n + gm_p) - 1
-        sums[0] += bump_low * bump_low
-        sums[1] += bump_low * bump_high
-        sums[2] += bump_high * bump_high
-        sums[3] += bump_low * excess
-        sums[4] += bump_high * excess
-    determinant = sums[0] * sums[2] - sums[1] ** 2
-    if determinant <= 0:
-        raise BenchError("the handover peaks cannot be separated")
-    p["peak_low"] = max(0.0, (sums[3] * sums[2] - sums[4] * sums[1]) / determinant)
-    p["peak_high"] = max(0.0, (sums[4] * sums[0] - sums[3] * sums[1]) / determinant)
+def stage_gains(forward, output):
+    """gm2 from the current into the held output per volt at x, r2 from the output
+    admittance with x held, both at the lowest frequency."""
+    gm2 = -forward[0].real
+    conductance = output[0].real
+    if gm2 <= 0:
+        raise BenchError("model_stage: the output stage does not invert")
+    if conductance <= 0:
+        raise BenchError("model_stage: the output conductance is not positive")
+    return gm2, 1 / conductance
 
 
-def fit_pairs(p, points, vdd):
-    middle = min(points, key=lambda point: abs(point[0] - vdd / 2))
-    ends = {"vssa": points[0], "mid": middle, "vdda": points[-1]}
-    lower = [point for point in points if point[0] < vdd / 2]
-    upper = [point for point in points if point[0] >= vdd / 2]
-    p["gm_mid"] = middle[1]
+def fit_node_x(frequency, admittance, cc, rz):
+    """r1 and c1 from the admittance at x less the Miller branch, each weighted by
+    the measured magnitude."""
+    band = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+    f, y = frequency[band], admittance[band]
+    omega = 2 * np.pi * f
+    rest = y - miller_branch(f, cc, rz)
+    weight = 1 / abs(y) ** 2
+    conductance = np.sum(weight * rest.real) / np.sum(weight)
+    capacitance = np.sum(weight * omega * rest.imag) / np.sum(weight * omega ** 2)
+    if conductance <= 0:
+        raise BenchError("model_gm: the conductance at x is not positive")
+    if capacitance <= 0:
+        raise BenchError("model_gm: the capacitance at x is not positive")
+    fitted = conductance + 1j * omega * capacitance + miller_branch(f, cc, rz)
+    rms = 100 * math.sqrt(np.mean(abs(fitted / y - 1) ** 2))
+    if not rms <= FIT_RMS_MAX_PCT:
+        raise BenchError(f"model_gm: the fit misses the admittance at x by {rms:.3g} % rms")
+    return 1 / conductance, capacitance, rms
 
-    # start from distant handovers, then refine each part in turn
-    p.update(v_low=vdd / 4, v_high=vdd / 4, width_low=0.05, width_high=0.05,
-             peak_low=0.0, peak_high=0.0)
-    solve_plateaus(p, ends, vdd)
-    for _ in range(3):
-        fit_handover(p, lower, "v_low", "width_low", vdd)
-        fit_handover(p, upper, "v_high", "width_high", vdd)
-        fit_peaks(p, points, vdd)
-        solve_plateaus(p, ends, vdd)
+
+PAIR_NAMES = ("gm_n_mid", "gm_p_mid", "gm_n_end", "gm_p_end", "v_low", "v_high",
+              "width_low", "width_high", "peak_low", "peak_high")
+
+
+def pair_parameters(x):
+    """Fit vector to parameters: plateaus and widths in logs, peaks as squares."""
+    scale = np.exp(np.array(x)[[0, 1, 2, 3, 6, 7]])
+    return {
+        "gm_n_mid": float(scale[0]), "gm_p_mid": float(scale[1]),
+        "gm_n_end": float(scale[2]), "gm_p_end": float(scale[3]),
+        "v_low": float(x[4]), "v_high": float(x[5]),
+        "width_low": float(scale[4]), "width_high": float(scale[5]),
+        "peak_low": float(x[8]) ** 2, "peak_high": float(x[9]) ** 2,
+    }
+
+
+def pair_start(vcm, gm_n, gm_p, vdd):
+    """Plateaus at 0 V, VDDA/2 and VDDA, and each handover where its pair reaches
+    half of its mid-supply gm."""
+    middle = int(np.argmin(abs(vcm - vdd / 2)))
+    if min(gm_n[middle], gm_p[middle], gm_n[-1], gm_p[0]) <= 0:
+        raise BenchError("model_gm: a pair shows no gm at its plateau")
+    rising = np.nonzero(gm_n[:middle] >= gm_n[middle] / 2)[0]
+    falling = np.nonzero(gm_p[middle:] >= gm_p[middle] / 2)[0]
+    if rising.size == 0 or falling.size == 0:
+        raise BenchError("model_gm: a handover lies outside the sweep")
+    v_low = vcm[rising[0]]
+    v_high = vdd - vcm[middle + falling[-1]]
+    return np.array([math.log(gm_n[middle]), math.log(gm_p[middle]), math.log(gm_n[-1]),
+                     math.log(gm_p[0]), v_low, v_high, math.log(0.05), math.log(0.05),
+                     math.sqrt(0.1), math.sqrt(0.1)])
+
+
+def fit_pairs(points, vdd):
+    """Least squares of the total gm and the NMOS share over the whole sweep."""
+    vcm, gm, share = (np.array(column) for column in zip(*points))
+    gm_n, gm_p = share * gm, (1 - share) * gm
+
+    def residuals(x):
+        gm_n_model, gm_p_model, peak = pair_gm(pair_parameters(x), vcm, vdd)
+        total = (gm_n_model + gm_p_model) * peak
+        return np.concatenate([total / gm - 1, gm_n_model / (gm_n_model + gm_p_model) - share])
+
+    x, cost = least_squares(residuals, pair_start(vcm, gm_n, gm_p, vdd))
+    p = pair_parameters(x)
+    if not all(math.isfinite(p[name]) for name in PAIR_NAMES):
+        raise BenchError("model_gm: the pair fit is not a number")
+    if not (0 < p["v_low"] < vdd / 2 and 0 < p["v_high"] < vdd / 2):
+        raise BenchError("model_gm: a fitted handover lies outside its half of the range")
+    if not (1e-3 < p["width_low"] < 1 and 1e-3 < p["width_high"] < 1):
+        raise BenchError("model_gm: a fitted handover width is out of range")
+    error = total_gm(p, vcm, vdd) / gm - 1
+    p["fit_rms_pct"] = 100 * math.sqrt(np.mean(error ** 2))
+    p["fit_max_pct"] = 100 * float(np.max(abs(error)))
+    return p
 
 
 def ugf_error_pct(behaviour, reference):
@@ -283,43 +388,6 @@ def ugf_error_pct(behaviour, reference):
             raise BenchError(f"{name} is not positive")
         errors.append(100 * abs(behaviour[name] / reference[name] - 1))
     return max(errors)
-
-
-def crossing(loop):
-    for (f_a, h_a), (f_b, h_b) in zip(loop, loop[1:]):
-        if abs(h_a) >= 1 > abs(h_b):
-            share = math.log(abs(h_a)) / (math.log(abs(h_a)) - math.log(abs(h_b)))
-            return math.exp(math.log(f_a) + share * (math.log(f_b) - math.log(f_a)))
-    raise BenchError("the loop gain does not cross unity")
-
-
-def fit_loop(p, loop):
-    """r1 from the DC gain, cc from the unity-gain crossing, c1 and rz from the
-    loop gain around it."""
-    frequency, gain = loop[0]
-    dc_gain = 1 / (1 / gain).real
-    r_out = 1 / (1 / p["r2"] + 1 / LOAD_RESISTANCE)
-    p["r1"] = dc_gain / (p["gm_mid"] * p["gm2"] * r_out)
-
-    ugf = crossing(loop)
-    band = [(f, h) for f, h in loop if ugf / 10 <= f <= 2 * ugf]
-
-    def miller_capacitor(trial):
-        cc = p["gm_mid"] / (2 * math.pi * ugf)
-        for _ in range(6):
-            cc *= abs(loop_gain(dict(trial, cc=cc), ugf))
-        return cc
-
-    def cost(log_c1, rz):
-        trial = dict(p, c1=math.exp(log_c1), rz=rz)
-        trial["cc"] = miller_capacitor(trial)
-        return sum(abs(cmath.log(loop_gain(trial, f) / h)) ** 2 for f, h in band)
-
-    log_c1, rz = grid_search(cost, (math.log(10e-15), math.log(10e-12), 16),
-                             (1.0, 20e3, 16))
-    p["c1"], p["rz"] = math.exp(log_c1), rz
-    p["cc"] = miller_capacitor(p)
-    p["dc_gain"] = dc_gain
 
 
 def derived(p):
@@ -356,33 +424,42 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    blocks = directory / "blocks"
     transistors = directory / "transistors"
     model = directory / "model"
 
-    # transistors
-    trim, _ = run_session(transistors, "model_trim", transistor_includes("model_trim.sp"))
-    read_trim(trim, "model_trim, transistors")
-    gm_values, gm_text = run_session(transistors, "model_gm",
+    # block benches
+    blocks.mkdir(exist_ok=True)
+    for name in ("core_x.txt", "stage_x.txt", "stage_forward.txt", "stage_out.txt"):
+        (blocks / name).unlink(missing_ok=True)
+    stage, _ = run_session(blocks, "model_stage",
+                           transistor_includes("model_stage.sp", with_macro=False))
+    read_stage(stage)
+    gm_values, gm_text = run_session(blocks, "model_gm",
                                      transistor_includes("model_gm.sp", with_macro=False))
     points = read_gm(gm_values, gm_text, vdd)
-    (transistors / "loop_mid.txt").unlink(missing_ok=True)
-    reference, _ = run_session(transistors, "model_ac", transistor_includes("model_ac.sp"))
-    read_ac(reference, "model_ac, transistors")
-    loop = read_loop(transistors / "loop_mid.txt")
+
+    # macro on transistors, trim steps and offsets at mid code
+    trim, _ = run_session(transistors, "model_trim", transistor_includes("model_trim.sp"))
+    read_trim(trim, "model_trim, transistors")
 
     # fit
-    p = {
-        "vos_n0": 1e-3 * trim["vos_n0_mv"],
-        "vos_p0": 1e-3 * trim["vos_p0_mv"],
-        "step_n": 1e-3 * trim["step_n_mv"],
-        "step_p": 1e-3 * trim["step_p_mv"],
-        "gm2": 1e-6 * gm_values["gm2_us"],
-        "r2": 1e6 / gm_values["go2_us"],
-        "idd": 1e-6 * reference["idd_mid_ua"],
-    }
-    fit_pairs(p, points, vdd)
-    fit_loop(p, loop)
+    frequency, stage_x = read_response(blocks / "stage_x.txt")
+    compensation = fit_compensation(frequency, stage_x)
+    gm2, r2 = stage_gains(read_response(blocks / "stage_forward.txt")[1],
+                          read_response(blocks / "stage_out.txt")[1])
+    p = fit_pairs(points, vdd)
+    p.update(cc=compensation["cc"], rz=compensation["rz"], gm2=gm2, r2=r2,
+             vos_n0=1e-3 * trim["vos_n0_mv"], vos_p0=1e-3 * trim["vos_p0_mv"],
+             step_n=1e-3 * trim["step_n_mv"], step_p=1e-3 * trim["step_p_mv"],
+             idd=1e-6 * gm_values["idd_ua"])
+    p["r1"], p["c1"], node_rms_pct = fit_node_x(*read_response(blocks / "core_x.txt"),
+                                                p["cc"], p["rz"])
     write_parameters(directory / "model_params.inc", p, corner, vdd)
+
+    # reference, the macro's loop on transistors
+    reference, _ = run_session(transistors, "model_ac", transistor_includes("model_ac.sp"))
+    read_ac(reference, "model_ac, transistors")
 
     # model
     if not OSDI.is_file():
@@ -396,8 +473,10 @@ def main():
     error_pct = ugf_error_pct(behaviour, reference)
 
     pole_1, pole_2, zero = derived(p)
-    gm_n, gm_p, _, _ = pair_gm(p, vdd / 2, vdd)
-    share_mid = gm_n / (gm_n + gm_p)
+    gm_n, gm_p, _ = pair_gm(p, vdd / 2, vdd)
+    measured = {"low": points[0][1], "mid": points[len(points) // 2][1], "high": points[-1][1]}
+    fitted = {"low": total_gm(p, 0.0, vdd), "mid": total_gm(p, points[len(points) // 2][0], vdd),
+              "high": total_gm(p, vdd, vdd)}
     figures = [
         ("ugf_low_transistor_mhz", reference["ugf_low_mhz"]),
         ("ugf_low_model_mhz", behaviour["ugf_low_mhz"]),
@@ -411,29 +490,37 @@ def main():
         ("step_p_mv", model_trim["step_p_mv"]),
         ("vos_n0_mv", model_trim["vos_n0_mv"]),
         ("vos_p0_mv", model_trim["vos_p0_mv"]),
-        ("gm_mid_us", 1e6 * p["gm_mid"]),
-        ("gm_n_end_us", 1e6 * p["gm_n_end"]),
-        ("gm_p_end_us", 1e6 * p["gm_p_end"]),
-        ("share_n_mid", share_mid),
+        ("gm_low_core_us", 1e6 * measured["low"]),
+        ("gm_low_fit_us", 1e6 * fitted["low"]),
+        ("gm_mid_core_us", 1e6 * measured["mid"]),
+        ("gm_mid_fit_us", 1e6 * fitted["mid"]),
+        ("gm_high_core_us", 1e6 * measured["high"]),
+        ("gm_high_fit_us", 1e6 * fitted["high"]),
+        ("gm_fit_rms_pct", p["fit_rms_pct"]),
+        ("gm_fit_max_pct", p["fit_max_pct"]),
+        ("share_n_mid", float(gm_n / (gm_n + gm_p))),
         ("v_low_v", p["v_low"]),
         ("v_high_v", p["v_high"]),
         ("width_low_mv", 1e3 * p["width_low"]),
         ("width_high_mv", 1e3 * p["width_high"]),
         ("peak_low_pct", 100 * p["peak_low"]),
         ("peak_high_pct", 100 * p["peak_high"]),
-        ("dc_gain_db", 20 * math.log10(p["dc_gain"])),
-        ("model_gain_mid_db", behaviour["gain_mid_db"]),
         ("cc_pf", 1e12 * p["cc"]),
-        ("c1_pf", 1e12 * p["c1"]),
         ("rz_kohm", 1e-3 * p["rz"]),
+        ("stage_c_in_pf", 1e12 * compensation["c_in"]),
+        ("stage_fit_rms_pct", compensation["rms_pct"]),
+        ("c1_pf", 1e12 * p["c1"]),
+        ("r1_mohm", 1e-6 * p["r1"]),
+        ("node_x_fit_rms_pct", node_rms_pct),
         ("gm2_us", 1e6 * p["gm2"]),
         ("r2_kohm", 1e-3 * p["r2"]),
-        ("r1_mohm", 1e-6 * p["r1"]),
         ("pole_1_hz", pole_1),
         ("pole_2_mhz", 1e-6 * pole_2),
         ("zero_mhz", 1e-6 * zero),
-        ("pm_mid_transistor_deg", reference.get("pm_mid_deg", float("nan"))),
-        ("pm_mid_model_deg", behaviour.get("pm_mid_deg", float("nan"))),
+        ("gain_mid_transistor_db", reference["gain_mid_db"]),
+        ("gain_mid_model_db", behaviour["gain_mid_db"]),
+        ("pm_mid_transistor_deg", reference["pm_mid_deg"]),
+        ("pm_mid_model_deg", behaviour["pm_mid_deg"]),
         ("idd_ua", 1e6 * p["idd"]),
         ("ugf_error_pct", error_pct),
     ]
@@ -445,6 +532,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, KeyError, ValueError, OSError, ZeroDivisionError) as error:
+    except (BenchError, KeyError, ValueError, OSError, ZeroDivisionError, OverflowError,
+            np.linalg.LinAlgError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

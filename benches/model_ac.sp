@@ -46,8 +46,8 @@ let pm_v = vector(3)
 let gain_v = vector(3)
 let out_v = vector(3)
 let idd_v = vector(3)
-let solved_v = vector(3)
-let found_v = vector(3)
+let solved_v = 0*vector(3)
+let found_v = 0*vector(3)
 
 * ------------------------------------------------------------------------------
 * Mid-supply first, then both ends
@@ -68,20 +68,17 @@ while k < 3
   let gdb = db(loop)
   let ph = 180/pi*cph(loop)
   let ugf_at = 0
-  let ph_at = 0
+  let ph_at = 1000
   meas ac ugf_at when gdb=0 fall=1
   meas ac ph_at find ph at=ugf_at
   if ugf_at > 0
-    let found_v[k] = 1
+    if abs(ph_at) < 360
+      let found_v[k] = 1
+    end
   end
   let ugf_v[k] = ugf_at
   let pm_v[k] = 180 + ph_at
   let gain_v[k] = gdb[0]
-
-  * loop gain at mid-supply, kept for the fit of the model's poles
-  if k = 0
-    wrdata loop_mid.txt loop
-  end
   destroy all
   let k = k + 1
 end

@@ -1,6 +1,6 @@
-* model_gm: pair transconductance over the common mode for the model
+* model_gm: pair transconductance and node x for the model
 * ==============================================================================
-* model_gm.sp: input gm, pair share and output stage for the model
+* model_gm.sp: input gm, pair share and admittance at x
 * ==============================================================================
 * benches/model.py runs this deck after the header and the netlist. The blocks
 * are wired as in opamp_rrio, with the trim DACs at mid code.
@@ -33,10 +33,15 @@ rsn    fb    inn   1k
 vhold  xh    0     0
 rhold  x     xh    1e12
 
+* output held for AC, open for DC, and a test current into x
+chold  out   0     1
+itest  0     x     dc 0 ac 1
+
 .nodeset v(out)={vdd/2}
+.option keepopinfo
 
 * ------------------------------------------------------------------------------
-* Mid-supply operating point
+* Mid-supply operating point and admittance at x
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -52,32 +57,21 @@ let step = 0.01
 * results live in the const plot, so that every later plot can read them
 let x_hold = vector(1)
 let out_shift = vector(1)
-let gm2 = vector(1)
-let go2 = vector(1)
+let idd = vector(1)
+let bias = vector(1)
 let solved = vector(1)
 
-op
+* chold holds the output and with it inn, so the test current sees x alone
+ac dec 10 1k 1g
 if length(op1.v(out)) > 0
   let solved[0] = 1
 end
 let x_hold[0] = op1.v(x)
 let out_shift[0] = 1000*(op1.v(out) - vsup/2)
-
-* output stage, the sink being eleven repeated units
-let gm2[0] = 1e6*@m.xout.xmo.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let conductance = 1e6*@m.xout.xmo.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms4.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms5.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms6.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms7.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms8.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms9.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms10.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let conductance = conductance + 1e6*@m.xout.xms11.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let go2[0] = conductance
+let idd[0] = -1e6*op1.vdd#branch
+let bias[0] = 1e6*op1.@m.xbias.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let y_x = 1/v(x)
+wrdata core_x.txt y_x
 destroy all
 
 * ------------------------------------------------------------------------------
@@ -90,8 +84,10 @@ destroy all
 * Slow transient ramps take the place of dc sweeps, which step gmin at every
 * point. The displacement currents of the ramp are alike in both runs and
 * cancel in the difference.
+* chold is cut before the ramps, because at 1 F it slows the transient
 alter vhold dc = $&x_hold
 alter rhold resistance = 1e-3
+alter chold capacitance = 1e-15
 alter vcm dc = 0
 let npts = floor(vsup/step + 0.5)
 let tstep = 1e-3/npts
@@ -124,8 +120,8 @@ let npts = length(gm_v)
 * ------------------------------------------------------------------------------
 echo "op_solved = $&solved"
 echo "out_shift_mv = $&out_shift"
-echo "gm2_us = $&gm2"
-echo "go2_us = $&go2"
+echo "bias_ua = $&bias"
+echo "idd_ua = $&idd"
 echo "gm_points = $&npts"
 let k = 0
 while k < npts

@@ -49,7 +49,7 @@ let cm_p = 0
 * results live in the const plot, so that every later plot can read them
 let vos = vector(6)
 let shift = vector(6)
-let solved = vector(6)
+let solved = 0*vector(6)
 let index = vector(1)
 
 * ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/test_model_bench.py: figures of the model bench
+# tests/test_model_bench.py: fits and figures of the model bench
 # ==============================================================================
 
 import importlib.util
@@ -7,6 +7,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
@@ -19,9 +20,22 @@ SPEC = importlib.util.spec_from_file_location("model_bench", REPO / "benches" / 
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
+VDD = 3.3
+
 
 def ugfs(low, mid, high):
     return {"ugf_low_mhz": low, "ugf_mid_mhz": mid, "ugf_high_mhz": high}
+
+
+def sweep():
+    decades = math.log10(bench.SWEEP_STOP_HZ / bench.SWEEP_START_HZ)
+    count = round(bench.SWEEP_PER_DECADE * decades) + 1
+    return np.logspace(math.log10(bench.SWEEP_START_HZ), math.log10(bench.SWEEP_STOP_HZ), count)
+
+
+def write_response(path, frequency, values):
+    path.write_text("".join(f" {f:.10e}  {v.real:.10e}  {v.imag:.10e} \n"
+                            for f, v in zip(frequency, values)))
 
 
 # ------------------------------------------------------------------------------
@@ -54,22 +68,177 @@ def test_missing_or_dead_ugf_fails():
 
 
 # ------------------------------------------------------------------------------
-# Unity crossing of a loop gain
+# Compensation network
 # ------------------------------------------------------------------------------
 
-def integrator(unity_hz, frequencies):
-    return [(f, complex(0, -unity_hz / f)) for f in frequencies]
+def test_series_rc_and_shunt_c():
+    frequency = sweep()
+    s = 2j * np.pi * frequency
+    admittance = s * 0.26e-12 + s * 3.7e-12 / (1 + s * 3.7e-12 * 3.6e3)
+    fit = bench.fit_compensation(frequency, admittance)
+    assert fit["cc"] == pytest.approx(3.7e-12, rel=1e-4)
+    assert fit["rz"] == pytest.approx(3.6e3, rel=1e-4)
+    assert fit["c_in"] == pytest.approx(0.26e-12, rel=1e-3)
+    assert fit["rms_pct"] < 1e-3
 
 
-def test_crossing_of_an_integrator():
-    frequencies = [10 ** (5 + k / 20) for k in range(60)]
-    assert bench.crossing(integrator(4.2e6, frequencies)) == pytest.approx(4.2e6, rel=1e-9)
+def test_doubled_capacitor_shows():
+    frequency = sweep()
+    s = 2j * np.pi * frequency
+    admittance = s * 0.26e-12 + s * 7.4e-12 / (1 + s * 7.4e-12 * 3.6e3)
+    assert bench.fit_compensation(frequency, admittance)["cc"] == pytest.approx(7.4e-12, rel=1e-4)
 
 
-def test_loop_that_never_crosses_fails():
-    frequencies = [10 ** (3 + k / 20) for k in range(40)]
+def test_plain_capacitor_fails():
+    frequency = sweep()
     with pytest.raises(bench.BenchError):
-        bench.crossing(integrator(1e9, frequencies))
+        bench.fit_compensation(frequency, -2j * np.pi * frequency * 4e-12)
+
+
+def test_shunt_resistor_is_not_a_miller_branch():
+    frequency = sweep()
+    admittance = 1 / 3.6e3 + 2j * np.pi * frequency * 4e-12
+    with pytest.raises(bench.BenchError):
+        bench.fit_compensation(frequency, admittance)
+
+
+# ------------------------------------------------------------------------------
+# Output stage and node x
+# ------------------------------------------------------------------------------
+
+def test_stage_gains_of_a_known_stage():
+    frequency = sweep()
+    s = 2j * np.pi * frequency
+    branch = bench.miller_branch(frequency, 3.7e-12, 3.6e3)
+    forward = -1.14e-3 + branch
+    output = 1 / 94e3 + s * 0.2e-12 + branch
+    gm2, r2 = bench.stage_gains(forward, output)
+    assert gm2 == pytest.approx(1.14e-3, rel=1e-6)
+    assert r2 == pytest.approx(94e3, rel=1e-6)
+
+
+def test_stage_that_does_not_invert_fails():
+    frequency = sweep()
+    branch = bench.miller_branch(frequency, 3.7e-12, 3.6e3)
+    with pytest.raises(bench.BenchError):
+        bench.stage_gains(1.14e-3 + branch, 1 / 94e3 + branch)
+    with pytest.raises(bench.BenchError):
+        bench.stage_gains(-1.14e-3 + branch, -1 / 94e3 + branch)
+
+
+def test_node_x_less_the_branch():
+    frequency = sweep()
+    s = 2j * np.pi * frequency
+    admittance = 1 / 36e6 + s * 0.4e-12 + bench.miller_branch(frequency, 3.7e-12, 3.6e3)
+    r1, c1, rms = bench.fit_node_x(frequency, admittance, 3.7e-12, 3.6e3)
+    assert r1 == pytest.approx(36e6, rel=1e-6)
+    assert c1 == pytest.approx(0.4e-12, rel=1e-6)
+    assert rms < 1e-6
+
+
+def test_node_x_without_its_capacitance_fails():
+    frequency = sweep()
+    admittance = 1 / 36e6 + bench.miller_branch(frequency, 3.7e-12, 3.6e3)
+    with pytest.raises(bench.BenchError):
+        bench.fit_node_x(frequency, admittance, 4.0e-12, 3.6e3)
+
+
+# ------------------------------------------------------------------------------
+# Pair gm over the common mode
+# ------------------------------------------------------------------------------
+
+PAIRS = {"gm_n_mid": 70e-6, "gm_p_mid": 65e-6, "gm_n_end": 135e-6, "gm_p_end": 130e-6,
+         "v_low": 1.10, "v_high": 1.33, "width_low": 0.065, "width_high": 0.068,
+         "peak_low": 0.10, "peak_high": 0.12}
+
+
+def pair_points(p):
+    vcm = np.linspace(0, VDD, round(VDD / bench.GM_STEP_V) + 1)
+    gm_n, gm_p, peak = bench.pair_gm(p, vcm, VDD)
+    return list(zip(vcm, (gm_n + gm_p) * peak, gm_n / (gm_n + gm_p)))
+
+
+def test_pair_fit_finds_a_known_curve():
+    fit = bench.fit_pairs(pair_points(PAIRS), VDD)
+    for name in ("gm_n_mid", "gm_p_mid", "gm_n_end", "gm_p_end", "width_low", "width_high"):
+        assert fit[name] == pytest.approx(PAIRS[name], rel=1e-3), name
+    for name in ("v_low", "v_high"):
+        assert fit[name] == pytest.approx(PAIRS[name], abs=1e-3), name
+    for name in ("peak_low", "peak_high"):
+        assert fit[name] == pytest.approx(PAIRS[name], abs=1e-3), name
+    assert fit["fit_max_pct"] < 0.01
+
+
+def test_pair_fit_keeps_the_pairs_apart():
+    # swapped plateaus must come back swapped
+    swapped = dict(PAIRS, gm_n_end=PAIRS["gm_p_end"], gm_p_end=PAIRS["gm_n_end"] * 1.5)
+    fit = bench.fit_pairs(pair_points(swapped), VDD)
+    assert fit["gm_n_end"] == pytest.approx(swapped["gm_n_end"], rel=1e-3)
+    assert fit["gm_p_end"] == pytest.approx(swapped["gm_p_end"], rel=1e-3)
+
+
+def test_pair_fit_without_an_nmos_pair_fails():
+    points = [(vcm, gm, 0.0) for vcm, gm, _ in pair_points(PAIRS)]
+    with pytest.raises(bench.BenchError):
+        bench.fit_pairs(points, VDD)
+
+
+def gm_text(points, count=None):
+    lines = ["op_solved = 1", "out_shift_mv = 0.01", "bias_ua = 10.4", "idd_ua = 314",
+             f"gm_points = {len(points) if count is None else count}"]
+    lines += [f"gm_point {k} {vcm} {gm} {share}" for k, (vcm, gm, share) in enumerate(points)]
+    return "\n".join(lines) + "\n"
+
+
+def test_gm_sweep_reads_back():
+    points = pair_points(PAIRS)
+    text = gm_text(points)
+    assert len(bench.read_gm(bench.parse(text), text, VDD)) == len(points)
+
+
+def test_short_or_garbled_gm_sweep_fails():
+    points = pair_points(PAIRS)
+    text = gm_text(points[:-1])
+    with pytest.raises(bench.BenchError):
+        bench.read_gm(bench.parse(text), text, VDD)
+    text = gm_text(points).replace("gm_point 7 ", "gm_point 7 nan ")
+    with pytest.raises(bench.BenchError):
+        bench.read_gm(bench.parse(text), text, VDD)
+    text = gm_text(points).replace("op_solved = 1", "op_solved = 0")
+    with pytest.raises(bench.BenchError):
+        bench.read_gm(bench.parse(text), text, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Frequency responses
+# ------------------------------------------------------------------------------
+
+def test_response_reads_back(tmp_path):
+    frequency = sweep()
+    values = 1e-6 + 2j * np.pi * frequency * 1e-12
+    path = tmp_path / "stage_x.txt"
+    write_response(path, frequency, values)
+    read_frequency, read_values = bench.read_response(path)
+    assert read_frequency == pytest.approx(frequency, rel=1e-9)
+    assert read_values == pytest.approx(values, rel=1e-9)
+
+
+def test_missing_short_or_garbled_response_fails(tmp_path):
+    frequency = sweep()
+    values = 1e-6 + 2j * np.pi * frequency * 1e-12
+    path = tmp_path / "stage_x.txt"
+    with pytest.raises(bench.BenchError):
+        bench.read_response(path)
+    write_response(path, frequency[:-1], values[:-1])
+    with pytest.raises(bench.BenchError):
+        bench.read_response(path)
+    write_response(path, frequency * 10, values)
+    with pytest.raises(bench.BenchError):
+        bench.read_response(path)
+    write_response(path, frequency, values)
+    path.write_text(path.read_text().replace(" 1.0000000000e-06", " garbled", 1))
+    with pytest.raises(bench.BenchError):
+        bench.read_response(path)
 
 
 # ------------------------------------------------------------------------------
@@ -84,13 +253,3 @@ def test_parse_keeps_numbers_only():
 def test_missing_figure_fails():
     with pytest.raises(bench.BenchError):
         bench.require({"step_n_mv": 0.65}, ("step_n_mv", "step_p_mv"), "model_trim")
-
-
-def test_short_loop_file_fails(tmp_path):
-    path = tmp_path / "loop.txt"
-    path.write_text("1e5 1.0 0.0\n")
-    with pytest.raises(bench.BenchError):
-        bench.read_loop(path)
-    path.write_text("garbled\n")
-    with pytest.raises(bench.BenchError):
-        bench.read_loop(path)

@@ -12,33 +12,43 @@ The small-signal path follows the circuit. The input gm drives node x, which has
 
 ## 2. Parameters
 
-The parameters below are fitted at each corner by `benches/model.py`, which writes them to `model_params.inc` in the bench's run folder.
+`benches/model.py` takes every parameter at each corner from simulations of the blocks, and writes them to `model_params.inc` in the bench's run folder. The macro's own loop, which the model is judged against, feeds no parameter. The block benches use the schematics of the blocks, except `input_core`, which is simulated from its extracted layout, and each block is fed by its own bias blocks. The benches are listed below.
 
-| Parameter | Unit | Taken from |
+| Block bench | Blocks simulated | Analyses |
 |---|---|---|
-| `gm_n_mid`, `gm_p_mid`, `gm_n_end`, `gm_p_end` | S | core gm into x and NMOS share at 0 V, VDDA/2 and VDDA (`benches/model_gm.sp`) |
-| `v_low`, `v_high`, `width_low`, `width_high` | V | least-squares fit of the NMOS share over 0 V to VDDA |
-| `peak_low`, `peak_high` | | least-squares fit of the gm excess at the handovers |
-| `vos_n0`, `vos_p0` | V | offset at mid code, NMOS pair at VDDA, PMOS pair at 0 V (`benches/model_trim.sp`) |
-| `step_n`, `step_p` | V | offset between codes 0 and 31 over 31, at each pair's own end |
-| `r1` | Ohm | open-loop DC gain at VDDA/2 (`benches/model_ac.sp`) |
-| `cc` | F | unity-gain frequency at VDDA/2 |
-| `c1`, `rz` | F, Ohm | fit of the loop gain from a tenth of the unity-gain frequency to twice it |
-| `gm2`, `r2` | S, Ohm | operating point of the output driver and its eleven sink units |
-| `idd` | A | supply current at VDDA/2 |
+| `benches/model_stage.sp` | `bias`, `output_stage` | x servoed for the output at VDDA/2, then AC with the output held (x driven) and with x held (output driven) |
+| `benches/model_gm.sp` | every block of `opamp_rrio`, trim DACs at mid code | operating point and AC admittance at x with the output held, then common-mode ramps with x held |
+| `benches/model_trim.sp` | `opamp_rrio` | operating points at codes 0, 16 and 31, at 0 V and VDDA common mode |
 
-The NMOS share is taken from the voltage steps across the two pairs' source degenerations, which are of one resistor type and size. Because `c1` and `rz` are fitted to the loop gain, they also absorb the folding and mirror poles of the first stage, and so `c1` is an effective value rather than the capacitance of node x. `i1_max`, `rail_margin`, `clamp_g` and `clamp_width` keep their defaults.
+The parameters are taken from these benches as follows.
+
+| Parameter | Unit | Block bench | Taken from |
+|---|---|---|---|
+| `gm_n_mid`, `gm_p_mid`, `gm_n_end`, `gm_p_end` | S | `model_gm` | least-squares fit of the core's gm into x and of the NMOS share, over 0 V to VDDA in 10 mV steps |
+| `v_low`, `v_high`, `width_low`, `width_high` | V | `model_gm` | the same fit |
+| `peak_low`, `peak_high` | | `model_gm` | the same fit |
+| `r1`, `c1` | Ohm, F | `model_gm` | admittance at x less the Miller branch of `cc` and `rz`, fitted as 1/`r1` + s `c1` from 1 kHz to 100 MHz |
+| `cc`, `rz` | F, Ohm | `model_stage` | admittance at x with the output held, fitted as s Cin + s `cc` / (1 + s `cc` `rz`) from 1 kHz to 100 MHz |
+| `gm2` | S | `model_stage` | current into the held output per volt at x, at 1 kHz |
+| `r2` | Ohm | `model_stage` | output admittance with x held, at 1 kHz |
+| `vos_n0`, `vos_p0` | V | `model_trim` | offset at mid code, NMOS pair at VDDA, PMOS pair at 0 V |
+| `step_n`, `step_p` | V | `model_trim` | offset between codes 0 and 31 over 31, at each pair's own end |
+| `idd` | A | `model_gm` | supply current at the VDDA/2 operating point of the blocks wired as in the macro |
+
+The NMOS share is taken from the voltage steps across the two pairs' source degenerations, which are of one resistor type and size. The fit weights the relative error of the total gm and the error of the share alike at every point. `c1` holds every capacitance at x outside the Miller branch (0.40 pF at tt, of which the output stage's input gives 0.26 pF), and `cc` holds the small capacitance of node z as well. The wire estimates between blocks in `opamp_rrio` (15 fF at x) are not in the block benches. The trim steps and offsets come from the macro on transistors. They play no part in the unity-gain frequency, and neither does `idd`. `i1_max`, `rail_margin`, `clamp_g` and `clamp_width` keep their defaults.
+
+Every operating point runs with ngspice's transient fall-back switched off, and the bench fails when one is not solved, when the output lies more than 50 mV from VDDA/2, when the bias reference is outside 2.5 to 40 uA, when a sweep is short or unreadable, when a fitted value is out of range, when a fit of the admittance at x misses the simulated one by more than 10 % rms, or when the corner 1/(2 pi `cc` `rz`) lies outside the fitted band.
 
 ## 3. Agreement
 
-The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode. The specification requires the unity-gain frequencies to agree within 15 %. The table below gives the figures of the model bench in the clean-clone CI run of commit f49fe2d (`signoff run signoff/opamp_rrio.toml`). `input_core` was simulated from its extracted layout and the other blocks from their schematics, which `signoff` reports as schematic figures.
+The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode (`benches/model_ac.sp` on both). The specification requires the unity-gain frequencies to agree within 15 %. Because no parameter comes from this loop, all three points are predictions. The table below gives the figures of the run `signoff sim signoff/opamp_rrio.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 2 --out build/helper_model/all`, in which `input_core` was simulated from its extracted layout and the other blocks from their schematics.
 
 | Corner | UGF at 0 V, model / transistors (MHz) | UGF at VDDA/2 (MHz) | UGF at VDDA (MHz) | `ugf_error_pct` |
 |---|---|---|---|---|
-| tt | 5.593 / 5.562 | 5.606 / 5.606 | 5.716 / 5.630 | 1.54 |
-| ss_cold | 6.737 / 6.687 | 7.210 / 7.212 | 7.211 / 7.118 | 1.30 |
-| ff_hot | 7.670 / 7.648 | 8.709 / 8.711 | 7.259 / 7.106 | 2.16 |
-| sf_hot | 4.328 / 4.378 | 4.493 / 4.493 | 4.147 / 4.173 | 1.15 |
-| fs_hot | 4.469 / 4.474 | 4.460 / 4.460 | 4.303 / 4.295 | 0.19 |
+| tt | 5.519 / 5.562 | 5.604 / 5.606 | 5.676 / 5.630 | 0.82 |
+| ss_cold | 6.650 / 6.687 | 7.240 / 7.212 | 7.233 / 7.118 | 1.62 |
+| ff_hot | 7.778 / 7.648 | 8.743 / 8.711 | 7.537 / 7.106 | 6.07 |
+| sf_hot | 4.328 / 4.378 | 4.514 / 4.493 | 4.208 / 4.173 | 1.13 |
+| fs_hot | 4.439 / 4.474 | 4.472 / 4.460 | 4.287 / 4.295 | 0.78 |
 
-The mid-supply point agrees by construction, because `cc` is taken from it. The two ends test the gm over the common mode, which comes from slow common-mode ramps with x held rather than from the AC runs. The model's trim steps equal the transistors' to within 0.01 µV (0.651 mV and 0.650 mV at tt in that run).
+The largest error is at VDDA at ff_hot. There the core's gm falls from 158.7 uS on its plateau to 151.3 uS at VDDA within the last 0.2 V, a droop that the logistic handovers cannot follow, so the fitted gm at VDDA is 4.2 % above the core's. The model's phase margin at VDDA/2 is higher than the transistors' (90.5 degrees against 77.2 degrees at tt), because the folding and mirror poles of the first stage are not modelled. The model's trim steps equal the transistors' to within 0.01 uV (0.651 mV and 0.650 mV at tt).
