@@ -50,6 +50,11 @@ bseedx xdut.x seedx i = 0.1*(max(v(xdut.x,seedx)-v(width),0) + min(v(xdut.x,seed
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* A failed operating point must fail here, not fall back to a transient one.
+* The leading 0 keeps the direct Newton attempt skipped, as noopiter asks.
+optran 0 1 1 0 10u 0
+
 let vsup = @vdd[dc]
 let npts = 2*ceil(vsup/0.04)
 let step = vsup/npts
@@ -61,6 +66,8 @@ let gain_v = vector(npts+1)
 let out_v = vector(npts+1)
 let x_v = vector(npts+1)
 let held_v = 0*vector(npts+1)
+let solved_v = 0*vector(npts+1)
+let found_v = 0*vector(npts+1)
 let wide = 100
 let narrow = 0.2
 let n = 0
@@ -94,6 +101,9 @@ while n <= npts
     echo "operating point read from: $curplotname"
     setplot ac1
   end
+  if length(op1.v(out)) > 0
+    let solved_v[k] = 1
+  end
   let out_v[k] = op1.v(out)
   let x_v[k] = op1.v(xdut.x)
   let seed_now = op1.v(seedx)
@@ -105,10 +115,17 @@ while n <= npts
   let loop = -v(out)/v(nf)
   let gdb = db(loop)
   let ph = 180/pi*cph(loop)
+
+  * A failed measure keeps the value set here, which no result can take.
   let ugf_at = 0
-  let ph_at = 0
+  let ph_at = -1e6
   meas ac ugf_at when gdb=0 fall=1
   meas ac ph_at find ph at=ugf_at
+  if ugf_at > 0
+    if ph_at > -1e5
+      let found_v[k] = 1
+    end
+  end
   let ugf_v[k] = ugf_at
   let pm_v[k] = 180 + ph_at
   let gain_v[k] = gdb[0]
@@ -117,7 +134,7 @@ while n <= npts
 end
 
 * per-point record for the run log
-print cm_v ugf_v pm_v gain_v out_v x_v held_v
+print cm_v ugf_v pm_v gain_v out_v x_v held_v solved_v found_v
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -128,25 +145,30 @@ let pm_min = vecmin(pm_v)
 let gain_min = vecmin(gain_v)
 let out_dev = 1000*vecmax(abs(out_v - vsup/2))
 let held = vecmax(held_v)
-let lowest = vecmin(ugf_v)
+let solved = vecmin(solved_v)
+let found = vecmin(found_v)
 let ugf_mid_mhz = ugf_mid/1e6
-echo "out_dev_mv = $&out_dev"
-echo "seed_held_points = $&held"
-echo "ugf_mid_mhz = $&ugf_mid_mhz"
-if out_dev > 50
-  echo "ERROR: output left VDDA/2 by more than 50 mV, no figures"
+if solved < 1
+  echo "ERROR: an operating point did not solve, no figures"
 else
-  if held > 0
-    echo "ERROR: a seed clamp held the operating point, no figures"
+  echo "out_dev_mv = $&out_dev"
+  echo "seed_held_points = $&held"
+  echo "ugf_mid_mhz = $&ugf_mid_mhz"
+  if out_dev > 50
+    echo "ERROR: output left VDDA/2 by more than 50 mV, no figures"
   else
-    if lowest > 0
-      let ugf_dev = 100*vecmax(abs(ugf_v/ugf_mid - 1))
-      echo "ugf_dev_pct = $&ugf_dev"
-      echo "ugf_min_mhz = $&ugf_min"
-      echo "pm_min_deg = $&pm_min"
-      echo "gain_min_db = $&gain_min"
+    if held > 0
+      echo "ERROR: a seed clamp held the operating point, no figures"
     else
-      echo "ERROR: a unity-gain crossing was not found, no figures"
+      if found > 0
+        let ugf_dev = 100*vecmax(abs(ugf_v/ugf_mid - 1))
+        echo "ugf_dev_pct = $&ugf_dev"
+        echo "ugf_min_mhz = $&ugf_min"
+        echo "pm_min_deg = $&pm_min"
+        echo "gain_min_db = $&gain_min"
+      else
+        echo "ERROR: a unity-gain crossing or its phase was not found, no figures"
+      end
     end
   end
 end

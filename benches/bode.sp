@@ -35,15 +35,26 @@ bseedo out    seedo i = 0.1*(max(v(out,seedo)-0.2,0) + min(v(out,seedo)+0.2,0))
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* A failed operating point must fail here, not fall back to a transient one.
+* The leading 0 keeps the direct Newton attempt skipped, as noopiter asks.
+optran 0 1 1 0 10u 0
+
 let vsup = @vdd[dc]
 ac dec 20 1 1g
+let solved = 0
+if length(op1.v(out)) > 0
+  let solved = 1
+end
 let out_dev = 1000*abs(op1.v(out) - vsup/2)
 
 let loop = -v(out)/v(nf)
 let gain_db = db(loop)
 let phase_deg = 180/pi*cph(loop)
+
+* A failed measure keeps the value set here, which no result can take.
 let ugf_at = 0
-let ph_at = 0
+let ph_at = -1e6
 meas ac ugf_at when gain_db=0 fall=1
 meas ac ph_at find phase_deg at=ugf_at
 
@@ -53,16 +64,21 @@ print gain_db phase_deg
 let dc_gain = gain_db[0]
 let ugf_mhz = ugf_at/1e6
 let pm = 180 + ph_at
-echo "out_dev_mv = $&out_dev"
-if out_dev > 50
-  echo "ERROR: output left VDDA/2 by more than 50 mV, no figures"
+if solved < 1
+  echo "ERROR: the operating point did not solve, no figures"
 else
-  if ugf_at > 0
-    echo "dc_gain_db = $&dc_gain"
-    echo "ugf_mhz = $&ugf_mhz"
-    echo "pm_deg = $&pm"
+  echo "out_dev_mv = $&out_dev"
+  if out_dev > 50
+    echo "ERROR: output left VDDA/2 by more than 50 mV, no figures"
   else
-    echo "ERROR: a unity-gain crossing was not found, no figures"
+    let found = (ugf_at gt 0)*(ph_at gt -1e5)
+    if found > 0
+      echo "dc_gain_db = $&dc_gain"
+      echo "ugf_mhz = $&ugf_mhz"
+      echo "pm_deg = $&pm"
+    else
+      echo "ERROR: a unity-gain crossing or its phase was not found, no figures"
+    end
   end
 end
 .endc

@@ -22,6 +22,7 @@ let vsup = @vdd[dc]
 let levels = vector(3)*vsup/2
 let worst = 0
 let stray = 0
+let lost = 0
 let k = 0
 while k < 3
   let vc = levels[k]
@@ -29,8 +30,19 @@ while k < 3
   alter vcm dc = $&vc
   alter vsh dc = $&vs
   tran 50n 20u
+
+  * A failed measure keeps the value set here, which no result can take.
+  let idd_at = -1e3
+  let out_at = -1e3
   meas tran idd_at avg i(vdd) from=15u to=20u
   meas tran out_at avg v(out) from=15u to=20u
+  if idd_at < -1
+    let lost = 1
+  end
+  if out_at < -1
+    let lost = 1
+  end
+
   let ua = -1e6*idd_at
   let dv = 1000*abs(out_at - vsup/2)
   echo "idd_ua_at_$&k = $&ua"
@@ -43,11 +55,15 @@ while k < 3
   destroy all
   let k = k + 1
 end
-echo "out_dev_mv = $&stray"
-if stray > 50
-  echo "ERROR: output left VDDA/2 by more than 50 mV, no figure"
+if lost > 0
+  echo "ERROR: a measure found no value in its window, no figures"
 else
-  echo "idd_ua = $&worst"
+  echo "out_dev_mv = $&stray"
+  if stray > 50
+    echo "ERROR: output left VDDA/2 by more than 50 mV, no figure"
+  else
+    echo "idd_ua = $&worst"
+  end
 end
 .endc
 .end

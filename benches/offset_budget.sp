@@ -24,6 +24,11 @@ rsn   fb    inn   1k
 .control
 set num_threads=1
 set width=200
+
+* A failed operating point must fail here, not fall back to a transient one.
+* Each point is read from its own plot op1, so a failed one reads nothing.
+optran 1 1 1 0 10u 0
+
 let vsup = @vdd[dc]
 let levels = vector(3)*vsup/2
 
@@ -47,6 +52,7 @@ compose rcells values 4 4 2 2
 
 let sens = vector(3)
 let base = vector(3)
+let unsolved = 0
 
 * ------------------------------------------------------------------------------
 * Reference point
@@ -56,10 +62,16 @@ while k < 3
   let vc = levels[k]
   alter vcm dc = $&vc
   op
-  let base[k] = v(inp) - v(inn)
-  let dev = nint(1e6*abs(v(out) - vsup/2))/1000
-  let mv = nint(1e6*base[k])/1000
-  echo "cm_v = $&vc  offset_mv = $&mv  out_dev_mv = $&dev"
+  let base[k] = 1e6
+  if length(op1.v(out)) > 0
+    let base[k] = op1.v(inp) - op1.v(inn)
+    let dev = nint(1e6*abs(op1.v(out) - vsup/2))/1000
+    let mv = nint(1e6*base[k])/1000
+    echo "cm_v = $&vc  offset_mv = $&mv  out_dev_mv = $&dev"
+  else
+    let unsolved = unsolved + 1
+    echo "ERROR: the reference point at cm_v = $&vc did not solve"
+  end
   destroy all
   let k = k + 1
 end
@@ -83,7 +95,12 @@ foreach dev $ngroups
     let vc = levels[k]
     alter vcm dc = $&vc
     op
-    let sens[k] = 1000*(v(inp) - v(inn)) - base[k]
+    let sens[k] = 1e6
+    if length(op1.v(out)) > 0
+      let sens[k] = 1000*(op1.v(inp) - op1.v(inn)) - base[k]
+    else
+      let unsolved = unsolved + 1
+    end
     destroy all
     let k = k + 1
   end
@@ -111,7 +128,12 @@ foreach dev $pgroups
     let vc = levels[k]
     alter vcm dc = $&vc
     op
-    let sens[k] = 1000*(v(inp) - v(inn)) - base[k]
+    let sens[k] = 1e6
+    if length(op1.v(out)) > 0
+      let sens[k] = 1000*(op1.v(inp) - op1.v(inn)) - base[k]
+    else
+      let unsolved = unsolved + 1
+    end
     destroy all
     let k = k + 1
   end
@@ -147,7 +169,12 @@ foreach cell $rgroups
     let vc = levels[k]
     alter vcm dc = $&vc
     op
-    let sens[k] = 1000*(v(inp) - v(inn)) - base[k]
+    let sens[k] = 1e6
+    if length(op1.v(out)) > 0
+      let sens[k] = 1000*(op1.v(inp) - op1.v(inn)) - base[k]
+    else
+      let unsolved = unsolved + 1
+    end
     destroy all
     let k = k + 1
   end
@@ -173,8 +200,12 @@ echo
 let g0 = nint(1000*total[0])/1000
 let g1 = nint(1000*total[1])/1000
 let g2 = nint(1000*total[2])/1000
-echo "sigma_0v_mv = $&g0"
-echo "sigma_mid_mv = $&g1"
-echo "sigma_vdda_mv = $&g2"
+if unsolved > 0
+  echo "ERROR: $&unsolved operating points did not solve, no sigma figures"
+else
+  echo "sigma_0v_mv = $&g0"
+  echo "sigma_mid_mv = $&g1"
+  echo "sigma_vdda_mv = $&g2"
+end
 .endc
 .end

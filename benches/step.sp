@@ -31,12 +31,21 @@ let output_down = v(out)[580,730]
 print time_up input_up output_up
 print time_down input_down output_down
 
+* A failed measure keeps the value set here, which no result can take.
+let low_before = -1e3
+let high = -1e3
+let low_after = -1e3
 meas tran low_before find v(out) at=1.9u
 meas tran high find v(out) at=5.9u
 meas tran low_after find v(out) at=9.9u
+let lost = (low_before lt -1) + (high lt -1) + (low_after lt -1)
 let swing_up = high - low_before
 let swing_down = high - low_after
-echo "swing_up_v = $&swing_up"
-echo "swing_down_v = $&swing_down"
+if lost > 0
+  echo "ERROR: a measure found no value, no swings"
+else
+  echo "swing_up_v = $&swing_up"
+  echo "swing_down_v = $&swing_down"
+end
 .endc
 .end

@@ -16,14 +16,31 @@ cl    out   0     10p
 
 .control
 set num_threads=1
+
+* A failed operating point must fail here, not fall back to a transient one.
+optran 1 1 1 0 10u 0
+
 let vsup = @vdd[dc]
 let vlow = vsup/2 - 0.1
+
+* each level is read from its own plot op1, so a failed one reads nothing
 op
-let voh_drop = 1000*(vsup - v(out))
-echo "voh_drop_mv = $&voh_drop"
+if length(op1.v(out)) > 0
+  let voh_drop = 1000*(vsup - op1.v(out))
+  echo "voh_drop_mv = $&voh_drop"
+else
+  echo "ERROR: the operating point with the input high did not solve, no voh_drop_mv"
+end
+destroy all
+
 alter vp dc = $&vlow
 op
-let vol = 1000*v(out)
-echo "vol_mv = $&vol"
+if length(op1.v(out)) > 0
+  let vol = 1000*op1.v(out)
+  echo "vol_mv = $&vol"
+else
+  echo "ERROR: the operating point with the input low did not solve, no vol_mv"
+end
+destroy all
 .endc
 .end

@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,12 +18,31 @@ DECK = ROOT / "benches" / "trim.sp"
 OUTPUT_SHIFT_MAX_MV = 50
 REPEAT_TOLERANCE_MV = 1e-3
 
+# The deck presets every result to -1e9. No offset, step or shift of the
+# amplifier comes near 1e6 mV, so a value that large was never measured.
+IMPOSSIBLE_MV = 1e6
+
+# Trim reference current over its nominal value, at every operating point.
+# The bounds are those of the row trim_reference_start, since a 10 % error
+# would use the whole step-drift budget. A reference that has not started
+# reads about 0.15 to 0.3.
+# At tt the reference reads 0.992 (125 C) to 1.001 (27 C) without mismatch,
+# and 0.988 to 1.003 over the first three samples. The block bench gives V0
+# a sigma of 0.41 % over 25 seeds.
+TREF_RATIO_MIN = 0.9
+TREF_RATIO_MAX = 1.1
+
 MEASURED = ("nominal_step_n_mv", "nominal_step_p_mv", "untrimmed_n_mv", "untrimmed_p_mv",
             "out_shift_n_mv", "out_shift_p_mv")
 TRIMMED = ("code_n", "code_p", "trimmed_n_mv", "trimmed_p_mv", "sweep_span_mv",
            "cold_n_mv", "cold_p_mv", "hot_n_mv", "hot_p_mv", "repeat_n_mv")
 STEPS = ("nominal_step_n_cold_mv", "nominal_step_p_cold_mv",
          "nominal_step_n_hot_mv", "nominal_step_p_hot_mv")
+
+TEMPERATURES = ("27", "m40", "125")
+BEFORE_TRIM = ("mid_n", "mid_p")
+AFTER_TRIM = ("trimmed_n", "trimmed_p", "cold_n", "cold_p", "hot_n", "hot_p", "repeat_n")
+SOLVED = re.compile(r"op_(\w+)_solved")
 
 
 class BenchError(RuntimeError):
@@ -49,6 +69,57 @@ def run_session(directory):
 
 
 # ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+def expected_points(mismatch, trimmed=True):
+    """Operating points of one session. A mismatch sample takes its DAC steps
+    at 27 C alone, and a refused sample ends before the trimmed points."""
+    temperatures = TEMPERATURES[:1] if mismatch else TEMPERATURES
+    points = [f"code{code}_{pair}_{celsius}"
+              for code in (0, 31) for celsius in temperatures for pair in ("n", "p")]
+    points += BEFORE_TRIM
+    if trimmed:
+        points += AFTER_TRIM
+    return points
+
+
+def point_fault(values, point):
+    solved = values.get(f"op_{point}_solved")
+    shift = values.get(f"op_{point}_shift_mv")
+    ratio = values.get(f"op_{point}_tref_ratio")
+    if solved is None:
+        return "missing"
+    if solved != 1:
+        return "not solved"
+    if shift is None or ratio is None:
+        return "solved, but its output or trim reference was not read"
+    problems = []
+    if abs(shift) > OUTPUT_SHIFT_MAX_MV:
+        problems.append(f"output {shift:.6g} mV from VDDA/2, more than {OUTPUT_SHIFT_MAX_MV} mV")
+    if not TREF_RATIO_MIN <= ratio <= TREF_RATIO_MAX:
+        problems.append(f"trim reference at {ratio:.6g} of its nominal current, "
+                        f"outside {TREF_RATIO_MIN} to {TREF_RATIO_MAX}")
+    return "; ".join(problems) or None
+
+
+def check_points(values, points):
+    """Faults by point, and the lowest reference ratio of the points read."""
+    faults = {}
+    for point in points:
+        fault = point_fault(values, point)
+        if fault:
+            faults[point] = fault
+    for name in values:
+        match = SOLVED.fullmatch(name)
+        if match and match.group(1) not in points:
+            faults[match.group(1)] = "not expected in this run"
+    ratios = [values[f"op_{point}_tref_ratio"] for point in points
+              if values.get(f"op_{point}_solved") == 1 and f"op_{point}_tref_ratio" in values]
+    return faults, min(ratios, default=None)
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -56,6 +127,9 @@ def require(values, names):
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError("not measured: " + ", ".join(missing))
+    preset = [name for name in names if abs(values[name]) >= IMPOSSIBLE_MV]
+    if preset:
+        raise BenchError("kept the deck's preset, so not measured: " + ", ".join(preset))
 
 
 def step_drift_pct(values):
@@ -81,7 +155,9 @@ def figures(values, vdd):
                          "sample did not keep one mismatch draw")
     if vdd <= 0:
         raise BenchError(f"supply {vdd} V is not positive")
-    span = max(values["sweep_span_mv"], 1e-6)
+    span = values["sweep_span_mv"]
+    if span <= 0:
+        raise BenchError(f"the offset span over the common-mode ramp is {span:.6g} mV, not positive")
     return {
         "vos_untrimmed_mv": max(abs(values["untrimmed_n_mv"]), abs(values["untrimmed_p_mv"])),
         "vos_trimmed_mv": max(abs(values["trimmed_n_mv"]), abs(values["trimmed_p_mv"])),
@@ -104,13 +180,17 @@ def refusal(log):
     return None
 
 
-def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    status, values, log = run_session(directory)
+def judge(values, faults, message, status):
+    """Prints the figures of a clean session and returns the exit status."""
+    if faults:
+        for point, fault in faults.items():
+            print(f"trim bench: operating point {point}: {fault}", file=sys.stderr)
+        print(f"trim bench: {len(faults)} operating points failed, no offset figures",
+              file=sys.stderr)
+        return 1
     report(values, MEASURED)
 
     # a refused sample still shows its offsets, then fails
-    message = refusal(log)
     if message:
         print(f"trim bench: the trim routine refused this sample: {message}", file=sys.stderr)
         return 1
@@ -131,6 +211,21 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    mismatch = os.environ["SIGNOFF_SEED"] != ""
+    status, values, log = run_session(directory)
+    message = refusal(log)
+
+    points = expected_points(mismatch, trimmed=message is None)
+    faults, lowest = check_points(values, points)
+    result = judge(values, faults, message, status)
+    print(f"op_failed = {len(faults)}")
+    if lowest is not None:
+        print(f"tref_ratio_min = {lowest:.6g}")
+    return result
 
 
 if __name__ == "__main__":

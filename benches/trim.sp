@@ -35,6 +35,11 @@ vtp0  tp0   0     {vdd*(code_p-2*floor(code_p/2))}
 
 .control
 set num_threads=1
+
+* A failed operating point must fail here. The transient fall-back runs for
+* only 10 us, which can leave the trim reference without current.
+optran 1 1 1 0 10u 0
+
 let vsup = @vdd[dc]
 let cm_n = vsup
 let cm_p = 0
@@ -43,13 +48,21 @@ let cm_p = 0
 * switch it off, so that it can be restored afterwards.
 let mismatch = sample_switch
 
+* Every result starts at a value that no measurement can give, so that a
+* failed operating point or measure never passes on an older one.
+let unmeasured = -1e9
+
+* Branch b of the trim reference carries V0/R1, so V(b) + 11 V(b, e2) is V0
+* and its ratio to the design value is the current over its nominal value.
+let v0_design = 1.31
+
 * results live in the const plot, so that every later plot can read them
-let low_n = vector(3)
-let low_p = vector(3)
-let high_n = vector(3)
-let high_p = vector(3)
-let step_n = vector(3)
-let step_p = vector(3)
+let low_n = 0*vector(3) + unmeasured
+let low_p = 0*vector(3) + unmeasured
+let high_n = 0*vector(3) + unmeasured
+let high_p = 0*vector(3) + unmeasured
+let step_n = 0*vector(3) + unmeasured
+let step_p = 0*vector(3) + unmeasured
 let vos_n = vector(1)
 let vos_p = vector(1)
 let out_n = vector(1)
@@ -66,6 +79,15 @@ let hot_p = vector(1)
 let repeat_n = vector(1)
 let nominal_n = vector(1)
 let nominal_p = vector(1)
+let level = vector(1)
+let point_solved = vector(1)
+let point_shift = vector(1)
+let point_ratio = vector(1)
+let temperatures = vector(3)
+let temperatures[0] = 27
+let temperatures[1] = -40
+let temperatures[2] = 125
+let celsius = vector(1)
 let index = vector(1)
 let corners = vector(1)
 let corners[0] = 1
@@ -78,20 +100,34 @@ end
 * ------------------------------------------------------------------------------
 * The step is the average over the whole code range, (31 - 0) / 31. The
 * steps at -40 C and 125 C are only taken without mismatch.
+* Every operating point below is read from its own plot op1 and printed as
+* op_<point>_solved, _shift_mv and _tref_ratio, and destroy all follows, so
+* that a failed one can never be read from the plot before it.
 alterparam MC_MM_SWITCH = 0
 alterparam code_n = 0
 alterparam code_p = 0
 reset
 let index[0] = 0
-foreach celsius 27 -40 125
+foreach tag 27 m40 125
   if index < corners
-    option temp = $celsius
-    alter vcm dc = $&cm_n
-    op
-    let low_n[$&index] = 1000*(v(inp) - v(inn))
-    alter vcm dc = $&cm_p
-    op
-    let low_p[$&index] = 1000*(v(inp) - v(inn))
+    let celsius[0] = temperatures[$&index]
+    option temp = $&celsius
+    foreach pair n p
+      let level[0] = cm_{$pair}
+      alter vcm dc = $&level
+      op
+      let point_solved[0] = 0
+      if length(op1.v(out)) > 0
+        let point_solved[0] = 1
+        let point_shift[0] = 1000*(op1.v(out) - vsup/2)
+        let point_ratio[0] = (op1.v(xdut.xtref.b) + 11*(op1.v(xdut.xtref.b) - op1.v(xdut.xtref.e2)))/v0_design
+        let low_{$pair}[$&index] = 1000*(op1.v(inp) - op1.v(inn))
+        echo "op_code0_{$pair}_{$tag}_shift_mv = $&point_shift"
+        echo "op_code0_{$pair}_{$tag}_tref_ratio = $&point_ratio"
+      end
+      echo "op_code0_{$pair}_{$tag}_solved = $&point_solved"
+      destroy all
+    end
   end
   let index[0] = index + 1
 end
@@ -101,15 +137,26 @@ alterparam code_n = 31
 alterparam code_p = 31
 reset
 let index[0] = 0
-foreach celsius 27 -40 125
+foreach tag 27 m40 125
   if index < corners
-    option temp = $celsius
-    alter vcm dc = $&cm_n
-    op
-    let high_n[$&index] = 1000*(v(inp) - v(inn))
-    alter vcm dc = $&cm_p
-    op
-    let high_p[$&index] = 1000*(v(inp) - v(inn))
+    let celsius[0] = temperatures[$&index]
+    option temp = $&celsius
+    foreach pair n p
+      let level[0] = cm_{$pair}
+      alter vcm dc = $&level
+      op
+      let point_solved[0] = 0
+      if length(op1.v(out)) > 0
+        let point_solved[0] = 1
+        let point_shift[0] = 1000*(op1.v(out) - vsup/2)
+        let point_ratio[0] = (op1.v(xdut.xtref.b) + 11*(op1.v(xdut.xtref.b) - op1.v(xdut.xtref.e2)))/v0_design
+        let high_{$pair}[$&index] = 1000*(op1.v(inp) - op1.v(inn))
+        echo "op_code31_{$pair}_{$tag}_shift_mv = $&point_shift"
+        echo "op_code31_{$pair}_{$tag}_tref_ratio = $&point_ratio"
+      end
+      echo "op_code31_{$pair}_{$tag}_solved = $&point_solved"
+      destroy all
+    end
     let step_n[$&index] = (high_n[$&index] - low_n[$&index])/31
     let step_p[$&index] = (high_p[$&index] - low_p[$&index])/31
   end
@@ -139,14 +186,27 @@ alterparam MC_MM_SWITCH = $&mismatch
 alterparam code_n = 16
 alterparam code_p = 16
 reset
-alter vcm dc = $&cm_n
-op
-let vos_n[0] = 1000*(v(inp) - v(inn))
-let out_n[0] = 1000*(v(out) - vsup/2)
-alter vcm dc = $&cm_p
-op
-let vos_p[0] = 1000*(v(inp) - v(inn))
-let out_p[0] = 1000*(v(out) - vsup/2)
+let vos_n[0] = unmeasured
+let vos_p[0] = unmeasured
+let out_n[0] = unmeasured
+let out_p[0] = unmeasured
+foreach pair n p
+  let level[0] = cm_{$pair}
+  alter vcm dc = $&level
+  op
+  let point_solved[0] = 0
+  if length(op1.v(out)) > 0
+    let point_solved[0] = 1
+    let point_shift[0] = 1000*(op1.v(out) - vsup/2)
+    let point_ratio[0] = (op1.v(xdut.xtref.b) + 11*(op1.v(xdut.xtref.b) - op1.v(xdut.xtref.e2)))/v0_design
+    let vos_{$pair}[0] = 1000*(op1.v(inp) - op1.v(inn))
+    let out_{$pair}[0] = point_shift
+    echo "op_mid_{$pair}_shift_mv = $&point_shift"
+    echo "op_mid_{$pair}_tref_ratio = $&point_ratio"
+  end
+  echo "op_mid_{$pair}_solved = $&point_solved"
+  destroy all
+end
 echo "untrimmed_n_mv = $&vos_n"
 echo "untrimmed_p_mv = $&vos_p"
 echo "out_shift_n_mv = $&out_n"
@@ -175,12 +235,24 @@ reset
 * ------------------------------------------------------------------------------
 * Trimmed, 27 C
 * ------------------------------------------------------------------------------
-alter vcm dc = $&cm_n
-op
-let trimmed_n[0] = 1000*(v(inp) - v(inn))
-alter vcm dc = $&cm_p
-op
-let trimmed_p[0] = 1000*(v(inp) - v(inn))
+let trimmed_n[0] = unmeasured
+let trimmed_p[0] = unmeasured
+foreach pair n p
+  let level[0] = cm_{$pair}
+  alter vcm dc = $&level
+  op
+  let point_solved[0] = 0
+  if length(op1.v(out)) > 0
+    let point_solved[0] = 1
+    let point_shift[0] = 1000*(op1.v(out) - vsup/2)
+    let point_ratio[0] = (op1.v(xdut.xtref.b) + 11*(op1.v(xdut.xtref.b) - op1.v(xdut.xtref.e2)))/v0_design
+    let trimmed_{$pair}[0] = 1000*(op1.v(inp) - op1.v(inn))
+    echo "op_trimmed_{$pair}_shift_mv = $&point_shift"
+    echo "op_trimmed_{$pair}_tref_ratio = $&point_ratio"
+  end
+  echo "op_trimmed_{$pair}_solved = $&point_solved"
+  destroy all
+end
 echo "trimmed_n_mv = $&trimmed_n"
 echo "trimmed_p_mv = $&trimmed_p"
 
@@ -189,31 +261,57 @@ echo "trimmed_p_mv = $&trimmed_p"
 * which needed gmin stepping at every point, took minutes a sample, and read
 * up to 0.9 mV away from the operating points at its own end points. The
 * output stays at VDDA/2 during the ramp, so it adds no slewing error.
-save inp inn out
+* A window that ends early still gives a max and a min, so the ramp must
+* also reach its last time point.
+save inp inn out xdut.xtref.b xdut.xtref.e2
 tran 0.5u 1.02m 0 0.5u
+let sweep_high = unmeasured
+let sweep_low = unmeasured
+let sweep_stop = unmeasured
 let vos_sweep = 1000*(v(inp) - v(inn))
 meas tran sweep_high max vos_sweep from=25u to=1.02m
 meas tran sweep_low min vos_sweep from=25u to=1.02m
+let sweep_stop = time[length(time) - 1]
 let vos_span[0] = sweep_high - sweep_low
-echo "sweep_span_mv = $&vos_span"
+echo "sweep_high_mv = $&sweep_high"
+echo "sweep_low_mv = $&sweep_low"
+let swept = (sweep_high gt unmeasured)*(sweep_low gt unmeasured)*(sweep_stop ge 1.02e-3 - 1e-9)
+if swept > 0
+  echo "sweep_span_mv = $&vos_span"
+else
+  echo "ERROR: the common-mode ramp was not measured over its window, no span"
+end
+destroy all
 
 * ------------------------------------------------------------------------------
 * Codes held over temperature
 * ------------------------------------------------------------------------------
-option temp = -40
-alter vcm dc = $&cm_n
-op
-let cold_n[0] = 1000*(v(inp) - v(inn))
-alter vcm dc = $&cm_p
-op
-let cold_p[0] = 1000*(v(inp) - v(inn))
-option temp = 125
-alter vcm dc = $&cm_n
-op
-let hot_n[0] = 1000*(v(inp) - v(inn))
-alter vcm dc = $&cm_p
-op
-let hot_p[0] = 1000*(v(inp) - v(inn))
+let cold_n[0] = unmeasured
+let cold_p[0] = unmeasured
+let hot_n[0] = unmeasured
+let hot_p[0] = unmeasured
+let index[0] = 1
+foreach tag cold hot
+  let celsius[0] = temperatures[$&index]
+  option temp = $&celsius
+  foreach pair n p
+    let level[0] = cm_{$pair}
+    alter vcm dc = $&level
+    op
+    let point_solved[0] = 0
+    if length(op1.v(out)) > 0
+      let point_solved[0] = 1
+      let point_shift[0] = 1000*(op1.v(out) - vsup/2)
+      let point_ratio[0] = (op1.v(xdut.xtref.b) + 11*(op1.v(xdut.xtref.b) - op1.v(xdut.xtref.e2)))/v0_design
+      let {$tag}_{$pair}[0] = 1000*(op1.v(inp) - op1.v(inn))
+      echo "op_{$tag}_{$pair}_shift_mv = $&point_shift"
+      echo "op_{$tag}_{$pair}_tref_ratio = $&point_ratio"
+    end
+    echo "op_{$tag}_{$pair}_solved = $&point_solved"
+    destroy all
+  end
+  let index[0] = index + 1
+end
 echo "cold_n_mv = $&cold_n"
 echo "cold_p_mv = $&cold_p"
 echo "hot_n_mv = $&hot_n"
@@ -226,9 +324,20 @@ option temp = 27
 alterparam code_n = 16
 alterparam code_p = 16
 reset
+let repeat_n[0] = unmeasured
 alter vcm dc = $&cm_n
 op
-let repeat_n[0] = 1000*(v(inp) - v(inn))
+let point_solved[0] = 0
+if length(op1.v(out)) > 0
+  let point_solved[0] = 1
+  let point_shift[0] = 1000*(op1.v(out) - vsup/2)
+  let point_ratio[0] = (op1.v(xdut.xtref.b) + 11*(op1.v(xdut.xtref.b) - op1.v(xdut.xtref.e2)))/v0_design
+  let repeat_n[0] = 1000*(op1.v(inp) - op1.v(inn))
+  echo "op_repeat_n_shift_mv = $&point_shift"
+  echo "op_repeat_n_tref_ratio = $&point_ratio"
+end
+echo "op_repeat_n_solved = $&point_solved"
+destroy all
 echo "repeat_n_mv = $&repeat_n"
 .endc
 .end

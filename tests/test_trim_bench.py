@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases" / "trim_bench"
 
 # The bench scripts import their sibling modules, as they do when run from
 # benches/. Appended, so that the trim package still comes first.
@@ -34,6 +35,23 @@ def sample(**changes):
     }
     values.update(changes)
     return values
+
+
+def points(mismatch=False, trimmed=True, **changes):
+    values = {}
+    for point in bench.expected_points(mismatch, trimmed):
+        values[f"op_{point}_solved"] = 1.0
+        values[f"op_{point}_shift_mv"] = 0.2
+        values[f"op_{point}_tref_ratio"] = 1.001
+    values.update(changes)
+    return values
+
+
+def session(monkeypatch, tmp_path, status, values, log, seed=""):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(bench, "run_session", lambda directory: (status, values, log))
 
 
 def steps(n_cold=0.65, n_hot=0.65, p_cold=0.65, p_hot=0.65):
@@ -134,12 +152,11 @@ def test_garbled_session_cannot_give_figures():
 
 def test_refused_sample_prints_offsets_and_fails(monkeypatch, tmp_path, capsys):
     measured = {name: sample()[name] for name in bench.MEASURED}
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    monkeypatch.setattr(bench, "run_session", lambda directory: (
-        1, measured, "untrimmed_n_mv = -4.2\n"
-                     "trim: error: NMOS pair offset vos_n_mv = 12 mV is outside the trim span\n"
-                     "ERROR: fatal error in ngspice, exit(1)\n"))
+    measured.update(points(trimmed=False))
+    session(monkeypatch, tmp_path, 1, measured,
+            "untrimmed_n_mv = -4.2\n"
+            "trim: error: NMOS pair offset vos_n_mv = 12 mV is outside the trim span\n"
+            "ERROR: fatal error in ngspice, exit(1)\n")
     assert bench.main() == 1
     output = capsys.readouterr()
     assert "untrimmed_n_mv = -4.2" in output.out
@@ -148,9 +165,7 @@ def test_refused_sample_prints_offsets_and_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_failed_session_without_refusal_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    monkeypatch.setattr(bench, "run_session", lambda directory: (1, sample(), "Error: singular matrix\n"))
+    session(monkeypatch, tmp_path, 1, sample() | points(), "Error: singular matrix\n")
     assert bench.main() == 1
     assert "ngspice exited with 1" in capsys.readouterr().err
 
@@ -158,11 +173,155 @@ def test_failed_session_without_refusal_fails(monkeypatch, tmp_path, capsys):
 def test_accepted_sample_prints_figures(monkeypatch, tmp_path, capsys):
     values = sample()
     values.update(steps(n_hot=0.676))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    monkeypatch.setattr(bench, "run_session", lambda directory: (0, values, "code_n = 22\n"))
+    values.update(points(op_hot_p_tref_ratio=0.992))
+    session(monkeypatch, tmp_path, 0, values, "code_n = 22\n")
     assert bench.main() == 0
     output = capsys.readouterr().out
     assert "vos_trimmed_mv = 0.3" in output
     assert "trim_step_drift_pct = 4" in output
     assert math.isclose(float(output.split("cmrr_db = ")[1].split()[0]), 60.0)
+    assert "op_failed = 0" in output
+    assert "tref_ratio_min = 0.992" in output
+
+
+# ------------------------------------------------------------------------------
+# Presets and span
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["trimmed_n_mv", "hot_p_mv", "untrimmed_p_mv", "repeat_n_mv",
+                                  "sweep_span_mv"])
+def test_preset_value_fails(name):
+    with pytest.raises(bench.BenchError, match=f"preset.*{name}"):
+        bench.figures(sample(**{name: -1e9}), 3.3)
+
+
+def test_preset_step_fails():
+    values = steps()
+    values["nominal_step_p_cold_mv"] = -1e9
+    with pytest.raises(bench.BenchError, match="preset.*nominal_step_p_cold_mv"):
+        bench.step_drift_pct(values)
+
+
+@pytest.mark.parametrize("span", [0.0, -0.08])
+def test_span_not_positive_fails(span):
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.figures(sample(sweep_span_mv=span), 3.3)
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+def test_expected_points():
+    nominal = bench.expected_points(mismatch=False)
+    mismatch = bench.expected_points(mismatch=True)
+    assert len(nominal) == 21
+    assert mismatch == ["code0_n_27", "code0_p_27", "code31_n_27", "code31_p_27",
+                        "mid_n", "mid_p", "trimmed_n", "trimmed_p",
+                        "cold_n", "cold_p", "hot_n", "hot_p", "repeat_n"]
+    assert set(mismatch) < set(nominal)
+    assert "code31_p_m40" in nominal and "code0_n_125" in nominal
+    assert bench.expected_points(mismatch=True, trimmed=False)[-1] == "mid_p"
+
+
+def test_good_points_pass():
+    values = points(op_code0_n_m40_tref_ratio=0.9992, op_code31_p_125_tref_ratio=0.9924,
+                    op_cold_n_tref_ratio=0.9991, op_hot_p_shift_mv=-49.9)
+    faults, lowest = bench.check_points(values, bench.expected_points(mismatch=False))
+    assert faults == {}
+    assert lowest == pytest.approx(0.9924)
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 1.02), (1.02, 0.95)])
+def test_lowest_ratio_in_both_orders(first, second):
+    values = points(mismatch=True, op_mid_n_tref_ratio=first, op_repeat_n_tref_ratio=second)
+    faults, lowest = bench.check_points(values, bench.expected_points(mismatch=True))
+    assert faults == {}
+    assert lowest == pytest.approx(0.95)
+
+
+def test_missing_point_fails():
+    values = points()
+    del values["op_code31_p_m40_solved"]
+    faults, _ = bench.check_points(values, bench.expected_points(mismatch=False))
+    assert faults == {"code31_p_m40": "missing"}
+
+
+def test_unsolved_point_fails():
+    values = points(op_cold_n_solved=0)
+    del values["op_cold_n_shift_mv"], values["op_cold_n_tref_ratio"]
+    faults, lowest = bench.check_points(values, bench.expected_points(mismatch=False))
+    assert faults == {"cold_n": "not solved"}
+    assert lowest == pytest.approx(1.001)
+
+
+def test_solved_point_without_readings_fails():
+    values = points()
+    del values["op_mid_p_tref_ratio"]
+    faults, _ = bench.check_points(values, bench.expected_points(mismatch=False))
+    assert list(faults) == ["mid_p"]
+
+
+@pytest.mark.parametrize("shift", [50.1, -50.1])
+def test_output_shift_over_50_mv_fails(shift):
+    values = points(op_trimmed_p_shift_mv=shift)
+    faults, _ = bench.check_points(values, bench.expected_points(mismatch=False))
+    assert list(faults) == ["trimmed_p"]
+    assert "50 mV" in faults["trimmed_p"]
+
+
+@pytest.mark.parametrize("ratio", [0.15, 0.899, 1.101])
+def test_reference_out_of_bounds_fails(ratio):
+    values = points(op_hot_p_tref_ratio=ratio)
+    faults, lowest = bench.check_points(values, bench.expected_points(mismatch=False))
+    assert list(faults) == ["hot_p"]
+    assert "trim reference" in faults["hot_p"]
+    assert lowest == pytest.approx(min(ratio, 1.001))
+
+
+def test_unexpected_point_fails():
+    values = points(mismatch=True, op_code0_n_m40_solved=1)
+    faults, _ = bench.check_points(values, bench.expected_points(mismatch=True))
+    assert faults == {"code0_n_m40": "not expected in this run"}
+
+
+def test_failed_point_gives_no_figures(monkeypatch, tmp_path, capsys):
+    values = sample() | steps() | points(op_hot_n_solved=0)
+    session(monkeypatch, tmp_path, 0, values, "op_hot_n_solved = 0\n")
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert "operating point hot_n: not solved" in output.err
+    assert "op_failed = 1" in output.out
+    for name in ("vos_", "cmrr_db", "trim_step_drift_pct", "untrimmed_n_mv", "hot_n_mv"):
+        assert name not in output.out
+
+
+def test_sample_expects_its_own_points(monkeypatch, tmp_path, capsys):
+    values = sample() | points(mismatch=True)
+    session(monkeypatch, tmp_path, 0, values, "code_n = 22\n", seed="7")
+    assert bench.main() == 0
+    assert "op_failed = 0" in capsys.readouterr().out
+
+    session(monkeypatch, tmp_path, 0, values, "code_n = 22\n", seed="")
+    assert bench.main() == 1
+    assert "code0_n_m40: missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Recorded sessions
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, point, fault", [
+    ("failed_op.log", "cold_n", "not solved"),
+    ("dead_reference.log", "cold_p", "trim reference at 0.261981 of its nominal current"),
+])
+def test_recorded_session_fails(name, point, fault, monkeypatch, tmp_path, capsys):
+    log = (CASES / name).read_text()
+    session(monkeypatch, tmp_path, 0, bench.parse(log), log)
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert f"operating point {point}: {fault}" in output.err
+    assert "op_failed = 1" in output.out
+    for figure in ("vos_untrimmed_mv", "vos_trimmed_mv", "vos_temperature_mv", "cmrr_db",
+                   "trim_step_drift_pct", "cold_n_mv", "hot_p_mv"):
+        assert figure not in output.out

@@ -8,9 +8,16 @@
 let nano = 1e9
 echo "vdd_v = $&vdd_deck"
 
+* A failed operating point must fail here, not fall back to a transient one.
+* Each point is read only when its own plot op1 holds a solution.
+optran 1 1 1 0 10u 0
+let unsolved = 0
+let missed = 0
+
 foreach celsius $temperatures
   set temp = $celsius
   echo "temp_c = $celsius"
+  let missed = 0
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -18,11 +25,16 @@ foreach celsius $temperatures
 * V0 = V_BE + (R1/R2) x delta V_BE, with R1 = 11 segments and R2 one
   alter vcode dc = 16
   op
-  let v0 = v(xref.a) + 11 * (v(xref.b) - v(xref.e2))
-  echo "v0_v = $&v0"
-  let supply_ua = -1e6 * i(vdda)
-  echo "supply_mid_code_ua = $&supply_ua"
-  destroy
+  if length(op1.v(vdda)) > 0
+    let v0 = v(xref.a) + 11 * (v(xref.b) - v(xref.e2))
+    echo "v0_v = $&v0"
+    let supply_ua = -1e6 * i(vdda)
+    echo "supply_mid_code_ua = $&supply_ua"
+  else
+    let unsolved = unsolved + 1
+    echo "ERROR: the operating point at mid code did not solve, no v0_v"
+  end
+  destroy all
 
 * ------------------------------------------------------------------------------
 * Code sweep
@@ -35,14 +47,22 @@ foreach celsius $temperatures
   while code < 32
     alter vcode dc = $&code
     op
-    let into_a_n[code] = i(vouta_n) * nano
-    let into_b_n[code] = i(voutb_n) * nano
-    let into_a_p[code] = i(vouta_p) * nano
-    let into_b_p[code] = i(voutb_p) * nano
-    destroy
+    if length(op1.v(vdda)) > 0
+      let into_a_n[code] = i(vouta_n) * nano
+      let into_b_n[code] = i(voutb_n) * nano
+      let into_a_p[code] = i(vouta_p) * nano
+      let into_b_p[code] = i(voutb_p) * nano
+    else
+      let unsolved = unsolved + 1
+      let missed = missed + 1
+    end
+    destroy all
     let code = code + 1
   end
 
+  if missed > 0
+    echo "ERROR: $&missed operating points of the code sweep did not solve, no DAC figures"
+  end
   foreach block n p
     let push_pull = (into_b_{$block} - into_a_{$block}) / 2
     let common = into_b_{$block} + into_a_{$block}
@@ -52,11 +72,13 @@ foreach celsius $temperatures
     let inl_worst = vecmax(abs((push_pull - push_pull[0]) / unit - vector(32)))
     let mid_error = push_pull[16] / unit
     let common_worst = vecmax(abs(common)) / unit
-    echo "{$block}_unit_na = $&unit"
-    echo "{$block}_mid_code_error_lsb = $&mid_error"
-    echo "{$block}_dnl_worst_lsb = $&dnl_worst"
-    echo "{$block}_inl_worst_lsb = $&inl_worst"
-    echo "{$block}_common_worst_lsb = $&common_worst"
+    if missed = 0
+      echo "{$block}_unit_na = $&unit"
+      echo "{$block}_mid_code_error_lsb = $&mid_error"
+      echo "{$block}_dnl_worst_lsb = $&dnl_worst"
+      echo "{$block}_inl_worst_lsb = $&inl_worst"
+      echo "{$block}_common_worst_lsb = $&common_worst"
+    end
   end
 
 * ------------------------------------------------------------------------------
@@ -65,9 +87,18 @@ foreach celsius $temperatures
 * |Vds| - |Vdsat| of one unit of each group, worst over codes 0 and 31
   let margin = vector(24) * 0
   let index = 0
+  let missed = 0
   foreach code 0 31
     alter vcode dc = $code
     op
+    let solved = 0
+    if length(op1.v(vdda)) > 0
+      let solved = 1
+    end
+    if solved = 0
+      let unsolved = unsolved + 1
+      let missed = missed + 1
+    end
     foreach block n p
       foreach group sink4_00 sink0_00 sink_fixed_00
         let vds = @m.xdac_{$block}.x{$group}.msky130_fd_pr__nfet_g5v0d10v5[vds]
@@ -82,8 +113,15 @@ foreach celsius $temperatures
         let index = index + 1
       end
     end
-    destroy
+    destroy all
   end
   let margin_min = vecmin(margin)
-  echo "unit_margin_min_v = $&margin_min"
+  if missed > 0
+    echo "ERROR: an operating point at code 0 or 31 did not solve, no unit_margin_min_v"
+  else
+    echo "unit_margin_min_v = $&margin_min"
+  end
+end
+if unsolved > 0
+  echo "ERROR: $&unsolved operating points did not solve"
 end

@@ -28,6 +28,12 @@ trim reference and DAC mismatch bench, tt 3.3 V 27 C
 
 .control
 set num_threads=1
+
+* A failed operating point must fail here, not fall back to a transient one.
+* Each point is read only when its own plot op1 holds a solution.
+optran 1 1 1 0 10u 0
+let unsolved = 0
+
 let seeds = 25
 let nano = 1e9
 echo "seeds = $&seeds"
@@ -61,14 +67,18 @@ while seed <= seeds
   while code < 32
     alter vcode dc = $&code
     op
-    let into_a_n[code] = i(vouta_n) * nano
-    let into_b_n[code] = i(voutb_n) * nano
-    let into_a_p[code] = i(vouta_p) * nano
-    let into_b_p[code] = i(voutb_p) * nano
-    if code = 16
-      let v0[seed - 1] = v(xref.a) + 11 * (v(xref.b) - v(xref.e2))
+    if length(op1.v(vdda)) > 0
+      let into_a_n[code] = i(vouta_n) * nano
+      let into_b_n[code] = i(voutb_n) * nano
+      let into_a_p[code] = i(vouta_p) * nano
+      let into_b_p[code] = i(voutb_p) * nano
+      if code = 16
+        let v0[seed - 1] = v(xref.a) + 11 * (v(xref.b) - v(xref.e2))
+      end
+    else
+      let unsolved = unsolved + 1
     end
-    destroy
+    destroy all
     let code = code + 1
   end
   foreach block n p
@@ -90,39 +100,47 @@ reset
 foreach code 0 31
   alter vcode dc = $code
   op
-  let into_a_n[$code] = i(vouta_n) * nano
-  let into_b_n[$code] = i(voutb_n) * nano
-  let into_a_p[$code] = i(vouta_p) * nano
-  let into_b_p[$code] = i(voutb_p) * nano
-  destroy
+  if length(op1.v(vdda)) > 0
+    let into_a_n[$code] = i(vouta_n) * nano
+    let into_b_n[$code] = i(voutb_n) * nano
+    let into_a_p[$code] = i(vouta_p) * nano
+    let into_b_p[$code] = i(voutb_p) * nano
+  else
+    let unsolved = unsolved + 1
+  end
+  destroy all
 end
 let nominal_n = ((into_b_n[31] - into_a_n[31]) - (into_b_n[0] - into_a_n[0])) / 62
 let nominal_p = ((into_b_p[31] - into_a_p[31]) - (into_b_p[0] - into_a_p[0])) / 62
-echo "n_nominal_unit_na = $&nominal_n"
-echo "p_nominal_unit_na = $&nominal_p"
+if unsolved > 0
+  echo "ERROR: $&unsolved operating points did not solve, no figures"
+else
+  echo "n_nominal_unit_na = $&nominal_n"
+  echo "p_nominal_unit_na = $&nominal_p"
 
 * ------------------------------------------------------------------------------
 * Spread
 * ------------------------------------------------------------------------------
 * The step error is the unit of each seed against the nominal unit, which
 * is the step that the trim routine is given.
-foreach block n p
-  let error = 100 * (unit_{$block} / nominal_{$block} - 1)
-  let error_mean = mean(error)
-  let error_sigma = sqrt(mean(error^2))
-  let error_worst = vecmax(abs(error))
-  let dnl_worst = vecmax(dnl_{$block})
-  let middle_worst = vecmax(abs(middle_{$block}))
-  echo "{$block}_step_error_mean_pct = $&error_mean"
-  echo "{$block}_step_error_sigma_pct = $&error_sigma"
-  echo "{$block}_step_error_worst_pct = $&error_worst"
-  echo "{$block}_dnl_worst_lsb = $&dnl_worst"
-  echo "{$block}_mid_code_worst_lsb = $&middle_worst"
+  foreach block n p
+    let error = 100 * (unit_{$block} / nominal_{$block} - 1)
+    let error_mean = mean(error)
+    let error_sigma = sqrt(mean(error^2))
+    let error_worst = vecmax(abs(error))
+    let dnl_worst = vecmax(dnl_{$block})
+    let middle_worst = vecmax(abs(middle_{$block}))
+    echo "{$block}_step_error_mean_pct = $&error_mean"
+    echo "{$block}_step_error_sigma_pct = $&error_sigma"
+    echo "{$block}_step_error_worst_pct = $&error_worst"
+    echo "{$block}_dnl_worst_lsb = $&dnl_worst"
+    echo "{$block}_mid_code_worst_lsb = $&middle_worst"
+  end
+  let v0_mean = mean(v0)
+  let v0_sigma = 100 * sqrt(mean(v0^2) - mean(v0)^2) / v0_mean
+  echo "v0_mean_v = $&v0_mean"
+  echo "v0_sigma_pct = $&v0_sigma"
 end
-let v0_mean = mean(v0)
-let v0_sigma = 100 * sqrt(mean(v0^2) - mean(v0)^2) / v0_mean
-echo "v0_mean_v = $&v0_mean"
-echo "v0_sigma_pct = $&v0_sigma"
 .endc
 
 .end
