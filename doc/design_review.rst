@@ -5,7 +5,7 @@ BOARAIL opamp_rrio: design review record
 1. Findings
 ===========
 
-The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The findings F1 to F10 were raised on the first cut of the whole circuit, run at the five corners and at seven crossings. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
+The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The findings F1 to F10 were raised on the first cut of the whole circuit, run at the five corners and at seven crossings. G2 and G3 were raised on the evidence of the signed-off build, with its core drawn. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +131,13 @@ The plan of the amplifier was reviewed against the specification before design w
      - Minor
      - The start-up bench prints the reference current after the ramp over its operating-point value.
      - Project row ``trim_reference_start`` at every corner, and the planted fault ``trim_reference_no_startup``.
+   * - G2
+     - The model bench fitted Cc so that the model's loop crossed unity at the transistors' mid-supply UGF from the same run that judged it, and solved the pair gm exactly at the three common modes compared, so a wrong Cc in the netlist moved both sides and ``model_agreement`` could not fail.
+     - Serious
+     - Every parameter from block benches at the bench's corner: the pair gm by a least-squares fit over the whole common-mode sweep of ``input_core`` with its loads, r1 and c1 from the admittance at x, Cc, Rz, gm2 and r2 from the output stage with its compensation network. The macro's loop feeds no parameter (design notes, section 36).
+     - ``model_agreement`` at five corners, worst 6.07 % at ``ff_hot`` in ``make test`` on a fresh clone of commit 3632121. The planted fault ``model_miller_to_ground`` fails it with 83 % to 125 % in the same run. A halved MIM area in a copied netlist moved the fitted Cc from 3.735 pF to 1.877 pF (stage bench run alone).
+   * - G3
+     - The trim bench's operating points had no guard against ngspice's silent fall-back to a transient, which can leave the trim reference without current, so the held codes do nothing and -40 C and 125 C read the untrimmed offset. ``meas`` results were not preset, and the CMRR span was floored at 1 uV.
+     - Serious
+     - The fall-back is off, every point prints whether it solved, its output shift and the trim reference's current over its nominal value, and ``benches/trim.py`` prints no figure when a point is missing, unsolved, more than 50 mV off or outside 0.9 to 1.1 of the reference. It prints ``op_failed`` and ``tref_ratio_min``. Every ``meas`` is preset and no figure is floored. ``idd`` and every other deck that reads an operating point or a measure follow the same pattern (design notes, section 34).
+     - Tests of the wrapper on two recorded sessions in ``tests/cases/trim_bench`` (a failed point, and a point reached by the fall-back with the reference at 0.262 of its current), both refused. In ``make test`` on a fresh clone of commit 3632121, ``op_failed`` read 0 in all 31 trim runs and ``tref_ratio_min`` 0.984 at the lowest.

@@ -20,7 +20,7 @@
 
 ## 1. Results
 
-The table below gives every row of both sign-off configurations with its worst figure over the five corners (over the 30 fixed-seed mismatch samples at tt for the offset rows), from the clean-clone CI run of commit f49fe2d described in section 4. Every figure simulates `input_core` from its extracted layout and the other blocks from their schematics. `signoff` labels such a row "met on the schematic" because not every block is drawn, and only `input_core` is drawn by design. `model_agreement` compares the Verilog-A model with that netlist. The datasheet, `doc/datasheet.md`, gives the least, typical and greatest figure of each row from the same run.
+The table below gives every row of both sign-off configurations with its worst figure over the five corners (over the 30 fixed-seed mismatch samples at tt for the offset rows), from `make test` on a fresh clone of commit 3632121 with an empty HOME, described in section 4. Every figure simulates `input_core` from its extracted layout and the other blocks from their schematics. `signoff` labels such a row "met on the schematic" because not every block is drawn, and only `input_core` is drawn by design. `model_agreement` compares the Verilog-A model, whose parameters come from block benches, with that netlist. The datasheet, `doc/datasheet.md`, gives the least, typical and greatest figure of each row from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -38,27 +38,30 @@ The table below gives every row of both sign-off configurations with its worst f
 | `follower` | <= 5 | 0.157 mV | fs_hot | met |
 | `settling` | <= 1.0 | 0.372 us | tt | met |
 | `startup` | <= 10 | 0.186 mV | ff_hot | met |
-| `model_agreement` | <= 15 | 2.16 % | ff_hot | met |
+| `model_agreement` | <= 15 | 6.07 % | ff_hot | met |
 | `no_latch` | <= 1.2 | 0.343 x | ss_cold | met |
 | `no_switch_overlap` | <= 0.1 | 0.00711 x | fs_hot | met |
 | `ugf_flatness_3v0` | <= 20 | 18.2 % | ff_hot vdd=3.0 | met |
 | `large_step` | <= 1.5 | 0.928 us | sf_hot | met |
 | `trim_reference_start` | >= 0.9, <= 1.1 | 1 x | ff_hot | met |
+| `dac_linearity` | <= 10 | 0.00317 % | tt | met |
 | `trim_step_drift` | <= 10 | 0.684 % | tt | met |
 | `core_gm_flatness` | <= 20 | 16.6 % | ff_hot | met |
 
-The rows from `no_latch` to `trim_step_drift` are the project's own, and `core_gm_flatness` is the row of `signoff/input_core.toml` on the core alone. Without mismatch the trim steps are 0.651 mV (NMOS pair) and 0.650 mV (PMOS pair) at 27 C. The untrimmed offset ranges from 0.18 mV to 4.98 mV over the 30 samples. 
+The rows from `no_latch` to `trim_step_drift` are the project's own, and `core_gm_flatness` is the row of `signoff/input_core.toml` on the core alone. Without mismatch the trim steps are 0.651 mV (NMOS pair) and 0.650 mV (PMOS pair) at 27 C. The untrimmed offset ranges from 0.18 mV to 4.98 mV over the 30 samples. Every operating point of the 31 trim runs solved with the output within 50 mV of VDDA/2 and the trim reference at 0.984 or more of its nominal current.
 
 ## 2. Set-up and tests
 
-A machine needs ngspice, OpenVAF, Magic, Netgen, KLayout, `signoff` and the SKY130 kit under `$PDK_ROOT`, which come with it. The first command installs the rest and runs the tests, the second runs the tests again in that set-up:
+A machine needs ngspice, OpenVAF, Magic, Netgen, KLayout, `signoff` and the SKY130 kit under `$PDK_ROOT`, which come with it, and Debian's `make`, `patch` and `python3-venv`. The two commands are:
 
 ```
-.ci/run
-PATH="$PWD/build/venv/bin:$PATH" make test
+make
+make test
 ```
 
-`.ci/run` installs the apt packages it needs (`make`, `patch`, `python3-venv`, `python3-pip`) and a virtual environment in `build/venv` with numpy, matplotlib, pytest and gdstk, then calls `make test`. `make test` runs the Python tests, builds the layout and the model, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
+`make` is the main job. On its first run it makes a Python environment in `build/venv` from `/usr/bin/python3`, so that an empty HOME does not matter, and installs the packages of `requirements.txt` (numpy, matplotlib, pytest and gdstk) from the package registry. It then builds the netlists, the layout and the model, runs every bench at tt through `signoff sim`, and prints the results table of each configuration, with each miss marked. `make test` is what CI runs. It runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `.ci/run` installs the Debian packages and checks for the tools, then calls `make test`.
+
+On a fresh clone of commit 3632121 with an empty HOME on an 8-core machine, `make` took 506 s (8 min 26 s, including the Python environment) and `make test` after it took 1002 s (16 min 42 s).
 
 ## 3. Design
 
@@ -92,13 +95,13 @@ Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/`
 
 ## 4. Verification
 
-`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and three planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit`. The model bench fits `model/opamp_rrio.va` at each corner from transistor simulations and compares its unity-gain frequency with the transistors'. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
+`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and four planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit` and the circuit fault `mirror_one_to_one`. The model bench takes every parameter of `model/opamp_rrio.va` at each corner from block benches (the input core's gm over the common mode, the admittance at node x, the output stage and its compensation network), and compares the model's unity-gain frequency with the macro's loop on transistors, which feeds no parameter. Every bench that reads an operating point switches ngspice's transient fall-back off and checks the point, and every measure starts at a value that no result can take. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
 
-The main job is `make`, which runs every bench at tt and prints the results table with each miss marked; it exits non-zero on a failure only after the whole table has been printed. The make targets are listed below.
+`make` exits non-zero on a failure only after both tables have been printed. The make targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make` | every bench at one corner (`CORNER=tt`) through `signoff sim`, then the results table |
+| `make` | every bench of both configurations at one corner (`CORNER=tt`) through `signoff sim`, then the results tables |
 | `make test` | the Python tests, then `signoff run` on each configuration, then `signoff/pending` |
 | `make layout` | `build/gds/input_core.gds` from `layout/input_core.py` |
 | `make model` | `build/model/opamp_rrio.osdi` from `model/opamp_rrio.va` with OpenVAF |
@@ -112,7 +115,18 @@ The main job is `make`, which runs every bench at tt and prints the results tabl
 | `make records-trim` | offset and trim of 10,000 synthetic parts at tt with the compiled model, from the trim bench's samples of the last `signoff run` (`doc/records.md`) |
 | `make records-transfer` | follower error and open-loop transfer of the compiled model over the full input and output range at the five corners (`doc/records.md`) |
 
-`.ci/run` installs what it uses and calls `make test`. On a clean clone of commit f49fe2d with an empty HOME on an 8-core machine, `.ci/run` took 27 min 21 s, of which `make test` took 1628 s: 143 Python tests passed, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, the layout fault caught) in about 90 s, and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (19 of 19 rows in 676 s, 4 of 4 planted faults caught in 875 s). The planted faults are `mirror_one_to_one` (fails `ugf_flatness`), `no_startup` (fails `startup`), `trim_reference_no_startup` (fails `trim_reference_start`) and `dac_msb_short` (fails `offset_trimmed`, and moves the model's fitted steps from 0.651 mV to 0.630 mV, design note 31) in `signoff/opamp_rrio.toml`, and `mirror_copy_on_unit` (fails LVS) in `signoff/input_core.toml`. The commits after that run change documents, the plots redrawn from that run, and `signoff/pending`, from which the well-leakage row was removed after the estimate of design note 33. `signoff/pending` is now empty. A second clean-clone `.ci/run` on commit 5cc9792, after the layout script and the figure parsers were simplified, took 29 min 9 s (`make test` 1733 s, sign-off rows 794 s, faults 847 s), ended with `SIGNOFF PASS` on both configurations, printed the empty `signoff/pending`, and gave every figure of `signoff/opamp_rrio.toml` equal to the first run's to the last printed digit.
+The planted faults, each a patch that `signoff` applies to a copy, are listed below with what they did in `make test` on a fresh clone of commit 3632121. Each is aimed at the shortest bench that its slip breaks.
+
+| Fault | Configuration | Slip | Row it fails |
+|---|---|---|---|
+| `mirror_one_to_one` | `input_core` | both 1:3 tail mirrors cut to 1:1, in the netlist and the layout | `core_gm_flatness`, 26.2 % to 36.5 % at the five corners |
+| `mirror_copy_on_unit` | `input_core` | one mirror copy drawn with its drain on the unit's net | LVS |
+| `no_startup` | `opamp_rrio` | start-up device of the bias removed | `startup`, 1043 mV at ss_cold |
+| `trim_reference_no_startup` | `opamp_rrio` | start-up device of the trim reference removed | `trim_reference_start`, below 1e-7 at every corner |
+| `dac_msb_short` | `opamp_rrio` | most significant bit of every DAC array drawn with 15 units | `dac_linearity`, 99.98 % (it also moves the model's fitted steps, design note 31) |
+| `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 83 % to 125 % at the five corners |
+
+In that run `make test` took 1002 s on an 8-core machine: 180 Python tests passed in 2 s, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` after 173 s (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` after 827 s (20 of 20 rows in 674 s, 4 of 4 faults caught in 153 s). Every figure equals that of the clean-clone CI run of commit f49fe2d to the last printed digit, except `model_agreement`, whose parameters now come from block benches (6.07 % against 2.16 %), and the new row `dac_linearity`. `signoff/pending` is empty.
 
 ## 5. Documents
 

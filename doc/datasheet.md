@@ -65,7 +65,7 @@ The five corners of the sign-off are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, re
 
 ## 4. Electrical characteristics
 
-The table below gives every row of the sign-off with its condition and limit. Min, Typ and Max are taken over the five corners of section 3 (Typ at tt) or, for the offset rows, over the 30 fixed-seed mismatch samples at tt (Typ the median). Worst at names the corner or sample closest to the limit. Every figure comes from the clean-clone CI run of commit f49fe2d (`signoff run` on both configurations), with `input_core` simulated from its extracted layout and every other block from its schematic. `model_agreement` compares the Verilog-A model with that netlist. The table was typed out from that run's `values.csv` by `plots/characteristics.py` (`make characteristics`).
+The table below gives every row of the sign-off with its condition and limit. Min, Typ and Max are taken over the five corners of section 3 (Typ at tt) or, for the offset rows, over the 30 fixed-seed mismatch samples at tt (Typ the median). Worst at names the corner or sample closest to the limit. Every figure comes from `make test` on a fresh clone of commit 3632121 with an empty HOME (`signoff run` on both configurations), with `input_core` simulated from its extracted layout and every other block from its schematic. `model_agreement` compares the Verilog-A model, with its parameters from block benches, against that netlist. The table was typed out from that run's `values.csv` by `plots/characteristics.py` (`make characteristics`).
 
 | Row | Condition | Limit | Min | Typ | Max | Unit | Worst at | From |
 |---|---|---|---|---|---|---|---|---|
@@ -83,12 +83,13 @@ The table below gives every row of the sign-off with its condition and limit. Mi
 | `follower` | unity-gain follower, 1 ms input ramp from 0 V to VDDA, worst error for outputs 0.2 V to VDDA - 0.2 V | <= 5 | 0.0861 | 0.119 | 0.157 | mV | fs_hot | extracted core |
 | `settling` | unity-gain follower, 1 V step up and down, time to stay within 1 mV | <= 1.0 | 0.372 | 0.372 | 0.372 | us | tt | extracted core |
 | `startup` | unity-gain followers with inputs at VDDA/4 and 3 VDDA/4, worst output error after a 1 ms supply ramp from 0 V | <= 10 | 0.033 | 0.054 | 0.186 | mV | ff_hot | extracted core |
-| `model_agreement` | Verilog-A model against transistors, unity-gain frequency at 0 V, VDDA/2 and VDDA common mode | <= 15 | 0.192 | 1.54 | 2.16 | % | ff_hot | model and extracted core |
+| `model_agreement` | Verilog-A model against transistors, unity-gain frequency at 0 V, VDDA/2 and VDDA common mode | <= 15 | 0.783 | 0.824 | 6.07 | % | ff_hot | model and extracted core |
 | `no_latch` | input-stage tail currents after a supply ramp from 0 V, inputs at VDDA/2, over their largest design value of 4 I_T | <= 1.2 | 0.252 | 0.252 | 0.343 | x | ss_cold | extracted core |
 | `no_switch_overlap` | smaller of the two switch currents over I_T after the same ramp, since the design never lets both conduct | <= 0.1 | 6.67e-05 | 6.67e-05 | 0.00711 | x | fs_hot | extracted core |
 | `ugf_flatness_3v0` | UGF deviation over 0 V to VDDA at 3.0 V, so the supply guard must stay off at the lowest supply | <= 20 | 8.65 | 13.4 | 18.2 | % | ff_hot vdd=3.0 | extracted core |
 | `large_step` | follower steps between 0.15 V and VDDA - 0.15 V, up and down, time after which the output stays within 1 mV of its final value until the next step | <= 1.5 | 0.67 | 0.761 | 0.928 | us | sf_hot | extracted core |
 | `trim_reference_start` | trim reference current 0.2 ms after a 1 ms supply ramp over its operating-point value, from the voltage across R2; a dead reference reads 0 and a 10 % error would use the whole step-drift budget | >= 0.9, <= 1.1 | 1 | 1 | 1 | x | ff_hot | extracted core |
+| `dac_linearity` | worst step of either trim DAC between neighbouring codes against its mean step over the 31 steps, at the pair's own end, without mismatch | <= 10 | 0.00317 | 0.00317 | 0.00317 | % | tt | extracted core |
 | `trim_step_drift` | worst change of either DAC step at -40 C and 125 C against its 27 C value, codes 0 and 31, without mismatch | <= 10 | 0.684 | 0.684 | 0.684 | % | tt | extracted core |
 | `core_gm_flatness` | worst deviation of the input core's transconductance into the summing node x from its mid-supply value, common mode 0 V to VDDA | <= 20 | 7.58 | 13.4 | 16.6 | % | ff_hot | extracted core |
 
@@ -138,6 +139,6 @@ The plots below are drawn by `make plots` from the figures that the benches prin
 
 ## 9. Model
 
-`model/opamp_rrio.va` is a behavioural Verilog-A model with the macro's ports, compiled by OpenVAF (`make model`). Its parameters are fitted at each corner by the model bench from transistor simulations, and its unity-gain frequency agrees with the transistors' within 2.2 % at 0 V, VDDA/2 and VDDA at every corner. `model/README.md` gives its equations and parameters.
+`model/opamp_rrio.va` is a behavioural Verilog-A model with the macro's ports, compiled by OpenVAF (`make model`). Its parameters are taken at each corner by the model bench from simulations of the blocks (the input core's gm over the common mode, the admittance at node x, and the output stage with its compensation network), and none from the macro's loop. Its unity-gain frequency then agrees with the transistors' within 6.1 % at 0 V, VDDA/2 and VDDA at every corner (worst at VDDA at ff_hot, in the run of section 4). `model/README.md` gives its equations and parameters.
 
 The model carries the records that CI cannot afford (`doc/records.md`). Over 10,000 synthetic parts at tt, drawn from the offsets of the 30 mismatch samples and the spread of the fitted steps and trimmed by the trim routine, every part met 0.5 mV at both ends, with a median of 0.232 mV and a largest residual of 0.470 mV, and no code was clipped. The records also give the follower error and the open-loop transfer over the full input and output range at the five corners.

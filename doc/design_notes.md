@@ -167,3 +167,27 @@ Attempt 1 overshot, and `ff_hot` failed at its VDDA end. Attempt 2 is kept. The 
 ## 33. Well leakage at 125 C, estimated
 
 The extracted core carries the isolated p-well (sn) and the PMOS pair's n-well (sp) as Magic's junction capacitance, 279 fF to vdda and 344 fF to vssa, but no diodes, because the kit's diode models stopped the operating point when they were tried on the schematic. Their leakage was estimated from the kit's diode models instead. The p-well inside the deep n-well measures about 2,220 um2 (42.7 um by 51.9 um inside the n-well ring of `layout/input_core.py`). With `sky130_fd_pr__model__parasitic__diode_pw2dn` (js = 1.47e-17 A/um2, jsw = 7.41e-18 A/um, n = 1.079, eg = 1.17 eV, xti = 3) the saturation current grows by about 6.8e4 from 27 C to 125 C, which gives about 2.3 nA from sn into vdda. The n-well of the PMOS pair measures 2,756 um2 with 218 um of edge. The kit has no n-well-to-substrate diode among its combined models, and `sky130_fd_pr__model__parasitic__diode_ps2dn` (js = 6.10e-17 A/um2, jsw = 8.11e-16 A/um, xti = 1) was taken as the nearest, giving about 14 nA from vssa into sp. Both currents leave a common source node, so they shift a tail current (at least 11 uA at 125 C) by 0.13 % at most and add no offset. The drain and source junctions of every transistor are simulated through the extracted ad, as, pd and ps.
+
+## 34. Operating points that fell back to a transient
+
+ngspice reaches an operating point that Newton, gmin stepping and source stepping all miss by a transient of 10 us (its `optran` fall-back), and it says so only in a note. On the trim bench's fixture at tt, an `op` forced to fail with the stepping switched off came back through that transient with the output 0.011 mV from VDDA/2 and the trim reference at 0.26 to 0.29 of its current when the fall-back ramped the supply. With a dead reference the held codes do nothing, so the -40 C and 125 C figures read the untrimmed offset. The trim bench now switches the fall-back off with `optran 1 1 1 0 10u 0`, which survives `reset`, `source` and `setcirc`, reads each point from its own `op1` plot and destroys it after, and prints at every point whether it solved, the output's shift from VDDA/2 and V0 = V(b) + 11 V(b, e2) of the trim reference over its design value of 1.31 V. `benches/trim.py` prints no offset figure when a point is missing, unsolved, more than 50 mV off or outside 0.9 to 1.1 of the reference, and every `meas` result starts at an impossible value. Without mismatch the reference reads 0.999 at -40 C, 1.001 at 27 C and 0.992 at 125 C.
+
+The first three arguments of `optran` override `.option noopiter`, `gminsteps` and `srcsteps`. With `optran 1 1 1 0 10u 0` the `ac_cm` deck took its direct Newton attempt again and ran 665 s instead of 566 s at tt, so `ac_cm` and `bode` use `optran 0 1 1 0 10u 0` and give the same figures to the last digit. A failed `op` leaves an empty plot, and ngspice still exits with 0.
+
+## 35. Flags preset with vector(n)
+
+In ngspice's control language `vector(n)` holds 0 to n - 1, not n zeros. The model decks preset their solved and found flags with it (`vector(3)` in `model_ac.sp`, `vector(6)` in `model_trim.sp`), so every flag above the first started at 1 or more, and `vecmin` of the flags could read 1 with a point unsolved. The flags now start at `0*vector(n)`. Every other flag vector of the benches was already zero-based.
+
+## 36. Model parameters from the blocks
+
+The model bench had fitted Cc to the transistors' mid-supply UGF from the loop that judges the model, and had solved the pair gm exactly at the three common modes compared. Every parameter now comes from block benches at the same corner (`model/README.md`, section 2). Three details failed on the way. The output stage's bias reference sits at 20.6 uA at `ff_hot` against 10.4 uA at tt, so a 5 uA to 20 uA window for a started reference failed there and is now 2.5 uA to 40 uA. A 1 F capacitor that holds the output for the admittance at x slowed the common-mode ramps that follow and moved the gm by up to 0.035 %, so it is cut to 1 fF before the ramps. Swept from 10 Hz, the admittance at x picked up the loop leaking through that capacitor and showed a negative capacitance, so both AC sweeps start at 1 kHz.
+
+The largest disagreement left is at VDDA at `ff_hot`, 6.1 %. The core's gm falls from 158.7 uS to 151.3 uS in the last 0.2 V below VDDA there, which the logistic handovers of the model cannot follow. A halved MIM area in a copied netlist moved the fitted Cc from 3.735 pF to 1.877 pF in the stage bench alone, so a wrong Cc in the netlist now shows in the model.
+
+## 37. DAC linearity from operating points
+
+The DAC linearity bench reads the offset at every code of each DAC at its pair's own end, 64 operating points of the macro without mismatch, and takes about 130 s at tt. A transient staircase driven by five pulse sources, one a bit, took 82 s with a 1 us step limit, but its steps scattered by up to 2 % of a step from numerical noise, against 0.003 % from the operating points. The bench keeps the operating points. With `tests/faults/dac_msb_short.patch` applied to a copy the worst step reads 99.98 % off the mean step (the step from code 15 to 16 vanishes), against 0.0032 % on the clean design.
+
+## 38. CI time
+
+The clean-clone CI run of commit 5cc9792 took 29 min 9 s, of which the planted faults took 847 s, because a fault reruns its row at every corner and two faults reran the longest benches: the 1:1 mirror reran `ac_cm` over the common-mode sweep, and the DAC bit-weight slip reran the trim bench over 30 samples. The mirror fault now fails `core_gm_flatness` of the core's own configuration (26.2 % to 36.5 %, about 100 s), and the bit-weight slip fails the new row `dac_linearity` (one run at tt, about 120 s). In `make test` on a fresh clone of commit 3632121 the faults took 153 s and the rows 674 s, and `make test` took 1002 s in all. The rows are bound by `ac_cm`, whose 166 operating points each need gmin stepping. Ending its AC sweep at 100 MHz instead of 1 GHz saved nothing (8 min 44 s against 8 min 51 s for the two runs at tt), so the operating points, not the AC points, set its time. In that run the two `ac_cm` runs at 3.0 V of `ugf_flatness_3v0` started 392 s and 395 s after the first bench, once the runs of the locked rows had been dispatched, and the last of them ended 671 s after the start, 153 s after every bench other than `ac_cm`.

@@ -41,7 +41,7 @@ Every operating point runs with ngspice's transient fall-back switched off, and 
 
 ## 3. Agreement
 
-The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode (`benches/model_ac.sp` on both). The specification requires the unity-gain frequencies to agree within 15 %. Because no parameter comes from this loop, all three points are predictions. The table below gives the figures of the run `signoff sim signoff/opamp_rrio.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 2 --out build/helper_model/all`, in which `input_core` was simulated from its extracted layout and the other blocks from their schematics.
+The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode (`benches/model_ac.sp` on both). The specification requires the unity-gain frequencies to agree within 15 %. Because no parameter comes from this loop, all three points are predictions. The table below gives the figures of the model bench in `make test` on a fresh clone of commit 3632121 with an empty HOME (`signoff run signoff/opamp_rrio.toml`), in which `input_core` was simulated from its extracted layout and the other blocks from their schematics.
 
 | Corner | UGF at 0 V, model / transistors (MHz) | UGF at VDDA/2 (MHz) | UGF at VDDA (MHz) | `ugf_error_pct` |
 |---|---|---|---|---|
