@@ -126,7 +126,7 @@ The planted faults, each a patch that `signoff` applies to a copy, are listed be
 | `dac_msb_short` | `opamp_rrio` | most significant bit of every DAC array drawn with 15 units | `dac_linearity`, 99.98 % (it also moves the model's fitted steps, design note 31) |
 | `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 83 % to 125 % at the five corners |
 
-In that run `make test` took 1002 s on an 8-core machine: 180 Python tests passed in 2 s, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` after 173 s (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` after 827 s (20 of 20 rows in 674 s, 4 of 4 faults caught in 153 s). Every figure equals that of the clean-clone CI run of commit f49fe2d to the last printed digit, except `model_agreement`, whose parameters now come from block benches (6.07 % against 2.16 %), and the new row `dac_linearity`. `signoff/pending` is empty.
+In that run `make test` took 1002 s on an 8-core machine: 180 Python tests passed in 2 s, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` after 173 s (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` after 827 s (20 of 20 rows in 674 s, 4 of 4 faults caught in 153 s). Every figure equals that of the clean-clone CI run of commit f49fe2d to the last printed digit, except `model_agreement`, whose parameters now come from block benches (6.07 % against 2.16 %), and the new row `dac_linearity`. `signoff/pending` is empty. `.ci/run` on a clean clone of commit e6b58c2, which adds only documents to that commit, took 1054 s (17 min 34 s) with an empty HOME, ended with `SIGNOFF PASS` on both configurations with the locked limits compared, printed the empty `signoff/pending`, and gave every figure of both configurations equal to the run above.
 
 ## 5. Documents
 

@@ -172,7 +172,7 @@ The extracted core carries the isolated p-well (sn) and the PMOS pair's n-well (
 
 ngspice reaches an operating point that Newton, gmin stepping and source stepping all miss by a transient of 10 us (its `optran` fall-back), and it says so only in a note. On the trim bench's fixture at tt, an `op` forced to fail with the stepping switched off came back through that transient with the output 0.011 mV from VDDA/2 and the trim reference at 0.26 to 0.29 of its current when the fall-back ramped the supply. With a dead reference the held codes do nothing, so the -40 C and 125 C figures read the untrimmed offset. The trim bench now switches the fall-back off with `optran 1 1 1 0 10u 0`, which survives `reset`, `source` and `setcirc`, reads each point from its own `op1` plot and destroys it after, and prints at every point whether it solved, the output's shift from VDDA/2 and V0 = V(b) + 11 V(b, e2) of the trim reference over its design value of 1.31 V. `benches/trim.py` prints no offset figure when a point is missing, unsolved, more than 50 mV off or outside 0.9 to 1.1 of the reference, and every `meas` result starts at an impossible value. Without mismatch the reference reads 0.999 at -40 C, 1.001 at 27 C and 0.992 at 125 C.
 
-The first three arguments of `optran` override `.option noopiter`, `gminsteps` and `srcsteps`. With `optran 1 1 1 0 10u 0` the `ac_cm` deck took its direct Newton attempt again and ran 665 s instead of 566 s at tt, so `ac_cm` and `bode` use `optran 0 1 1 0 10u 0` and give the same figures to the last digit. A failed `op` leaves an empty plot, and ngspice still exits with 0.
+The first three arguments of `optran` override `.option noopiter`, `gminsteps` and `srcsteps`. With `optran 1 1 1 0 10u 0` the `ac_cm` deck took its direct Newton attempt again and ran 665 s instead of 566 s at tt, so `ac_cm` and `bode` use `optran 0 1 1 0 10u 0` and give the same figures to the last digit. A failed `op` leaves an empty plot, and ngspice still exits with 0. A `meas` of a maximum or minimum over a window that runs past the end of the data returns 0 rather than failing, so the trim bench also checks that its common-mode ramp reached 1.02 ms.
 
 ## 35. Flags preset with vector(n)
 
@@ -190,4 +190,4 @@ The DAC linearity bench reads the offset at every code of each DAC at its pair's
 
 ## 38. CI time
 
-The clean-clone CI run of commit 5cc9792 took 29 min 9 s, of which the planted faults took 847 s, because a fault reruns its row at every corner and two faults reran the longest benches: the 1:1 mirror reran `ac_cm` over the common-mode sweep, and the DAC bit-weight slip reran the trim bench over 30 samples. The mirror fault now fails `core_gm_flatness` of the core's own configuration (26.2 % to 36.5 %, about 100 s), and the bit-weight slip fails the new row `dac_linearity` (one run at tt, about 120 s). In `make test` on a fresh clone of commit 3632121 the faults took 153 s and the rows 674 s, and `make test` took 1002 s in all. The rows are bound by `ac_cm`, whose 166 operating points each need gmin stepping. Ending its AC sweep at 100 MHz instead of 1 GHz saved nothing (8 min 44 s against 8 min 51 s for the two runs at tt), so the operating points, not the AC points, set its time. In that run the two `ac_cm` runs at 3.0 V of `ugf_flatness_3v0` started 392 s and 395 s after the first bench, once the runs of the locked rows had been dispatched, and the last of them ended 671 s after the start, 153 s after every bench other than `ac_cm`.
+The clean-clone CI run of commit 5cc9792 took 29 min 9 s, of which the planted faults took 847 s, because a fault reruns its row at every corner and two faults reran the longest benches: the 1:1 mirror reran `ac_cm` over the common-mode sweep, and the DAC bit-weight slip reran the trim bench over 30 samples. The mirror fault now fails `core_gm_flatness` of the core's own configuration (26.2 % to 36.5 %, about 100 s), and the bit-weight slip fails the new row `dac_linearity` (one run at tt, about 120 s). In `make test` on a fresh clone of commit 3632121 the faults took 153 s and the rows 674 s, and `make test` took 1002 s in all. `.ci/run` on a clean clone of commit e6b58c2 took 1054 s (rows 730 s, faults 142 s). The rows are bound by `ac_cm`, whose 166 operating points each need gmin stepping. Ending its AC sweep at 100 MHz instead of 1 GHz saved nothing (8 min 44 s against 8 min 51 s for the two runs at tt), so the operating points, not the AC points, set its time. In that run the two `ac_cm` runs at 3.0 V of `ugf_flatness_3v0` started 392 s and 395 s after the first bench, once the runs of the locked rows had been dispatched, and the last of them ended 671 s after the start, 153 s after every bench other than `ac_cm`.
