@@ -113,6 +113,8 @@ let step_n = vos_n[1,last] - vos_n[0,last-1]
 let step_p = vos_p[1,last] - vos_p[0,last-1]
 let error_n = 100*(step_n/mean_n - 1)
 let error_p = 100*(step_p/mean_p - 1)
+
+* code ramp, since vector(n) counts from 0 to n - 1
 let ramp = vector(codes)
 let inl_n = (vos_n - vos_n[0] - ramp*mean_n)/mean_n
 let inl_p = (vos_p - vos_p[0] - ramp*mean_p)/mean_p
