@@ -22,7 +22,8 @@ RUN_DIR = REPO / "build" / "gmid"
 PLOT = REPO / "doc" / "gmid.png"
 
 WIDTH = 10.0
-LENGTHS = (0.5, 1.0, 2.0, 4.0)
+LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+PAIR_LENGTH = 8.0
 VGS_STEP = 0.01
 PARALLEL_RUNS = 2
 
@@ -195,6 +196,28 @@ def threshold(curve, length):
     return curve["vgs_v"][low] + fraction * (curve["vgs_v"][high] - curve["vgs_v"][low])
 
 
+def per_square(curve, length, target):
+    """Drain current of one square (W = L) at a gm/ID target, in A."""
+    current, _ = at_gm_id(curve, target)
+    return current * length
+
+
+def print_pair_sizing(results):
+    # A pair device at I_D stays at or below a gm/ID target while its W/L is
+    # at most I_D over the current of one square at that target.
+    length = PAIR_LENGTH
+    print(f"Pair sizing at L = {length:g} um: current of one square (W = L) at gm/ID = 8 and 10")
+    print()
+    print(f"{'device':7} {'corner':8} {'temp':>5} {'I@8':>8} {'I@10':>8}")
+    print(f"{'':7} {'':8} {'(C)':>5} {'(uA)':>8} {'(uA)':>8}")
+    for device in DEVICES:
+        for corner, (_, _, temp) in CORNERS.items():
+            curve = results[device, corner][length]
+            print(f"{device:7} {corner:8} {temp:5d}"
+                  f" {per_square(curve, length, 8.0) * 1e6:8.3f}"
+                  f" {per_square(curve, length, 10.0) * 1e6:8.3f}")
+
+
 def print_summary(results):
     length = 1.0
     print(f"gm/ID summary at L = {length:g} um, W = {WIDTH:g} um, |VDS| = VDD/2")
@@ -282,6 +305,8 @@ def main():
         for length, curve in curves.items():
             write_csv(device, corner, length, curve)
     print_summary(results)
+    print()
+    print_pair_sizing(results)
     plot(results)
 
     print()

@@ -29,7 +29,7 @@ def synthetic_curve():
 
 def test_length_tag():
     assert [gmid.length_tag(length) for length in gmid.LENGTHS] == \
-        ["l0p5", "l1", "l2", "l4"]
+        ["l0p5", "l1", "l2", "l4", "l8"]
 
 
 @pytest.mark.parametrize("target", [7.0, 10.0, 20.0])
@@ -51,3 +51,12 @@ def test_threshold_hits_constant_current():
     vt = gmid.threshold(curve, 1.0)
     assert np.interp(vt, curve["vgs_v"], curve["id_w_a_per_um"]) == \
         pytest.approx(gmid.ITH, rel=0.05)
+
+
+def test_per_square_scales_with_length():
+    # The synthetic curve is per um of width, so one square of L = 8 um
+    # carries eight times the current density at the same gm/ID.
+    curve = synthetic_curve()
+    current, _ = gmid.at_gm_id(curve, 8.0)
+    assert gmid.per_square(curve, 8.0, 8.0) == pytest.approx(8 * current)
+    assert gmid.per_square(curve, 8.0, 10.0) < gmid.per_square(curve, 8.0, 8.0)
