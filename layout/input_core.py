@@ -411,20 +411,21 @@ def p(w, l, nf, d, g, s):
 def groups():
     """The matched groups left and right of the bus, rows from the bottom up."""
     # NMOS pair and switch, cross-coupled in two rows, dummies at the ends
-    na = n(7, 2, 2, "fpb", "inp", "sna")
-    nb = n(7, 2, 2, "fpa", "inn", "snb")
+    na = n(3.4, 8.2, 1, "fpb", "inp", "sna")
+    nb = n(3.4, 8.2, 1, "fpa", "inn", "snb")
     ns = n(7, 2, 2, "dp3", "refn", "sn")
-    nd = n(7, 2, 2, "sn", "sn", "sn")
+    nd = n(3.4, 8.2, 1, "sn", "sn", "sn")
+    nsd = n(7, 2, 2, "sn", "sn", "sn")
     n_pair = Group("n_pair", "iso", "sn", [
-        [nd, ns, ns, ns, ns, nd],
+        [nsd, ns, ns, ns, ns, nsd],
         [nd, na, nb, nb, na, nd],
         [nd, nb, na, na, nb, nd]])
 
     # PMOS pair and switch
-    pa = p(14.375, 2, 2, "fnb", "inp", "spa")
-    pb = p(14.375, 2, 2, "fna", "inn", "spb")
+    pa = p(8.25, 7, 1, "fnb", "inp", "spa")
+    pb = p(8.25, 7, 1, "fna", "inn", "spb")
     ps = p(12.5, 2, 2, "dn3", "refp", "sp")
-    pd = p(14.375, 2, 2, "sp", "sp", "sp")
+    pd = p(8.25, 7, 1, "sp", "sp", "sp")
     psd = p(12.5, 2, 2, "sp", "sp", "sp")
     p_pair = Group("p_pair", "n", "sp", [
         [psd, ps, ps, ps, ps, psd],
@@ -461,9 +462,9 @@ def groups():
     tca = p(11.25, 1, 4, "a", "vcp", "fpa")
     tcb = p(11.25, 1, 4, "x", "vcp", "fpb")
     tcd = p(11.25, 1, 4, "vdda", "vdda", "vdda")
-    ta = p(12.5, 1.5, 4, "fpa", "a", "ta")
-    tb = p(12.5, 1.5, 4, "fpb", "a", "tb")
-    td = p(12.5, 1.5, 4, "vdda", "vdda", "vdda")
+    ta = p(18.75, 2.25, 4, "fpa", "a", "ta")
+    tb = p(18.75, 2.25, 4, "fpb", "a", "tb")
+    td = p(18.75, 2.25, 4, "vdda", "vdda", "vdda")
     p_sub = Group("p_sub", "n", "vdda", [
         [p10, pmc, pmc, pmc, pmu, pmu, pmc, pmc, pmc, p10],
         [p10, pr, pt, pf, pf, pt, pr, p10],
@@ -474,9 +475,9 @@ def groups():
     # Degeneration resistors, each side interleaved with the other. A series
     # pair is turned so that its middle node stays in one channel.
     def pair_side(a, b, a2, b2, common):
-        return [Resistor(45, a, a2), Resistor(45, b, b2), Resistor(45, b, b2),
-                Resistor(45, a, a2), Resistor(45, common, a2), Resistor(45, common, b2),
-                Resistor(45, common, b2), Resistor(45, common, a2)]
+        return [Resistor(9, a, a2), Resistor(9, b, b2), Resistor(9, b, b2),
+                Resistor(9, a, a2), Resistor(9, common, a2), Resistor(9, common, b2),
+                Resistor(9, common, b2), Resistor(9, common, a2)]
     fold = [Resistor(52, "sfa", "sfa2"), Resistor(52, "sfb", "sfb2"),
             Resistor(52, "vssa", "sfb2"), Resistor(52, "vssa", "sfa2")]
     fold_ref = [Resistor(52, "sgf1", "sgf2"), Resistor(52, "sgf3", "sgf2"),

@@ -18,10 +18,10 @@ xmpr  ibp   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2 ad=5.8  as=
 * ------------------------------------------------------------------------------
 xmrn1 refn  ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=2 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 2.5 uA
 xmrn2 refn  refn  rns   rns   sky130_fd_pr__nfet_g5v0d10v5 w=14  l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ switch replica at I_T density
-xrrn  rns   vssa  vssa  sky130_fd_pr__res_high_po w=0.35 l=100   $ sets the tail headroom, tracks Vdsat
+xrrn  rns   vssa  vssa  sky130_fd_pr__res_high_po w=0.35 l=50    $ sets the tail headroom, tracks Vdsat, short so the handovers stay clear of mid-supply at 3.0 V
 xmrp1 refp  ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 2.5 uA
 xmrp2 refp  refp  rps   rps   sky130_fd_pr__pfet_g5v0d10v5 w=25  l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ switch replica at I_T density
-xrrp  rps   vdda  vssa  sky130_fd_pr__res_high_po w=0.35 l=100  $ sets the tail headroom, tracks Vdsat
+xrrp  rps   vdda  vssa  sky130_fd_pr__res_high_po w=0.35 l=32   $ sets the tail headroom, tracks Vdsat, shorter than refn's so the PMOS handover clears mid-supply at ss_cold
 
 * ------------------------------------------------------------------------------
 * Supply guard

@@ -18,8 +18,8 @@ xmpr  ibp   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as
 * ------------------------------------------------------------------------------
 * NMOS pair, switch and tail (isolated p-well at sn)
 * ------------------------------------------------------------------------------
-xmn1  fpb   inp   sna   sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ pair, 112 um2 for 1.1 mV sigma, low Vdsat for the drain at ff_hot
-xmn2  fpa   inn   snb   sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xmn1  fpb   inp   sna   sn    sky130_fd_pr__nfet_g5v0d10v5 w=13.6 l=8.2 ad=3.944 as=3.944 pd=27.78 ps=27.78  $ pair, gm/ID 7.4 at I_T/2 and 27 C, under 10 at -40 C, 112 um2 for 1.1 mV sigma
+xmn2  fpa   inn   snb   sn    sky130_fd_pr__nfet_g5v0d10v5 w=13.6 l=8.2 ad=3.944 as=3.944 pd=27.78 ps=27.78
 xmsn  dp3   refn  sn    sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ switch, at the density of its reference
 xmtn  sn    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ tail I_T = 10 uA
 xmdn  dn3   dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1:3 mirror, unit at I_T
@@ -28,22 +28,24 @@ xmn3b sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as
 xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * pair degeneration
-* Each side is two parallel cells in series with two more, 2.6 kOhm. The
-* cells are placed in one row as A1 B1 B2 A2 A3 B3 B4 A4 (common centroid).
-xrna1 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=45  $ flattens the handover peak and evens the plateaus cold and hot, four wide cells a side for about 0.08 mV of offset
-xrnb1 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrnb2 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrna2 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrna3 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrnb3 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrnb4 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrna4 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+* Each side is two parallel cells in series with two more, about 0.6 kOhm.
+* The cells are placed in one row as A1 B1 B2 A2 A3 B3 B4 A4 (common
+* centroid). With the pairs in strong inversion, more degeneration only
+* lowers the end plateaus, so it is kept light, and it carries the trim.
+xrna1 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=9  $ trim injection point, n gm R ~ 0.03, four wide cells a side for a small resistor offset
+xrnb1 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrnb2 snb   snb2  vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrna2 sna   sna2  vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrna3 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrnb3 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrnb4 snb2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrna4 sna2  sn    vssa  sky130_fd_pr__res_high_po_5p73 l=9
 
 * ------------------------------------------------------------------------------
 * PMOS pair, switch and tail (n-well at sp)
 * ------------------------------------------------------------------------------
-xmp1  fnb   inp   spa   sp    sky130_fd_pr__pfet_g5v0d10v5 w=115 l=2 ad=33.35 as=33.35 pd=230.58 ps=230.58  $ pair, gm matched to the NMOS pair, 230 um2 for 1.1 mV sigma
-xmp2  fna   inn   spb   sp    sky130_fd_pr__pfet_g5v0d10v5 w=115 l=2 ad=33.35 as=33.35 pd=230.58 ps=230.58
+xmp1  fnb   inp   spa   sp    sky130_fd_pr__pfet_g5v0d10v5 w=33   l=7 ad=9.57 as=9.57  pd=66.58 ps=66.58  $ pair, gm/ID 8 at 27 C and I_T/2, 231 um2 for the offset budget
+xmp2  fna   inn   spb   sp    sky130_fd_pr__pfet_g5v0d10v5 w=33   l=7 ad=9.57 as=9.57  pd=66.58 ps=66.58
 xmsp  dn3   refp  sp    sp    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29    as=29    pd=200.58 ps=200.58  $ switch, at the density of its reference
 xmtp  sp    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ tail I_T = 10 uA
 xmdp  dp3   dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 1:3 mirror, unit at I_T
@@ -52,14 +54,14 @@ xmp3b sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as
 xmp3c sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * pair degeneration, arranged as on the NMOS side
-xrpa1 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=45  $ equal to the NMOS side
-xrpb1 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrpb2 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrpa2 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrpa3 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrpb3 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrpb4 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
-xrpa4 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=45
+xrpa1 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=9  $ equal to the NMOS side
+xrpb1 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrpb2 spb   spb2  vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrpa2 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrpa3 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrpb3 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrpb4 spb2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=9
+xrpa4 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=9
 
 * ------------------------------------------------------------------------------
 * Bottom fold sources
@@ -93,8 +95,8 @@ xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as
 
 * Gate area of the top mirror sets its pole at 10 uA, so it is held to
 * 300 um2 and the mismatch share is cut by degeneration instead.
-xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1.5 ad=58  as=58    pd=400.58 ps=400.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.24 V at ff_hot
-xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1.5 ad=58  as=58    pd=400.58 ps=400.58
+xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.24 V at ff_hot
+xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58
 
 * mirror degeneration, 3.2 kOhm a side as two parallel cells, placed A1 B1 B2 A2
 xrta1 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110 $ 0.32 V at 113 uA, ff_hot, what the NMOS-pair drain leaves

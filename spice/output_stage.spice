@@ -23,8 +23,8 @@ xms10 out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1
 xms11 out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-xrz   x     z     vssa  sky130_fd_pr__res_high_po w=1 l=10                               $ Rz ~ (1 + CL/Cc)/gm2, left-half-plane zero
-xcc   z     out   sky130_fd_pr__cap_mim_m3_1 w=43   l=43                             $ Cc ~ 3.7 pF, UGF ~ 6 MHz at tt with the input gm
+xrz   x     z     vssa  sky130_fd_pr__res_high_po w=1 l=15                               $ Rz ~ (1 + CL/Cc)/gm2, left-half-plane zero
+xcc   z     out   sky130_fd_pr__cap_mim_m3_1 w=34   l=34                             $ Cc ~ 2.3 pF, UGF ~ 5 MHz at tt with the strong-inversion pair gm
 
 * wire estimates
 cw1   x     vssa  20f

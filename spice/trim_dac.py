@@ -17,8 +17,8 @@ DIODE_UNITS = 8
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 
-SINK_W, SINK_L = 2.0, 20.0
-SOURCE_W, SOURCE_L = 4.0, 20.0
+SINK_W, SINK_L = 6.0, 6.0
+SOURCE_W, SOURCE_L = 12.0, 6.0
 NMOS_SWITCH_W, PMOS_SWITCH_W, SWITCH_L = 0.5, 1.0, 1.0
 INVERTER_NMOS_W, INVERTER_PMOS_W, INVERTER_L = 0.5, 1.0, 0.5
 
@@ -114,11 +114,11 @@ def netlist(kind):
     lines += title("Unit mirrors")
     lines.append(f"* iref is sourced by trim_reference, {DIODE_UNITS} sink units")
     lines += group("xsink_diode", DIODE_UNITS, sink, "iref", "iref",
-                   reason="L = 20 for about 1 % unit matching at 80 nA")
+                   reason="36 um2 for about 1 % unit matching, W/L = 1 stays saturated at 0.15 V")
     lines += ["", f"* copy into the source diode, {DIODE_UNITS} units each"]
     lines += group("xsink_copy", DIODE_UNITS, sink, "pref", "iref", reason="unit")
     lines += group("xsource_diode", DIODE_UNITS, source, "pref", "pref",
-                   reason="L = 20 for about 1 % unit matching at 80 nA")
+                   reason="72 um2, W/L = 2 stays saturated 0.15 V below vdda")
     lines.append("")
 
     # outa takes the coded sinks and the fixed sources, outb the opposite
