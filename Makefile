@@ -30,7 +30,7 @@ MODEL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_hot
 RECORDS_JOBS  ?= 3
 
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
-CROSSING_BENCHES := startup no_latch swing follower large_step ac_cm
+CROSSING_BENCHES := startup no_latch swing follower large_step pair_op ac_cm
 
 .PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots characteristics \
         records-trim records-transfer table-macro table-core test unit signoff pending venv clean
