@@ -24,7 +24,7 @@ xms11 out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1
 
 * compensation
 xrz   x     z     vssa  sky130_fd_pr__res_high_po w=1 l=15                               $ Rz ~ (1 + CL/Cc)/gm2, left-half-plane zero
-xcc   z     out   sky130_fd_pr__cap_mim_m3_1 w=34   l=34                             $ Cc ~ 2.3 pF, UGF ~ 5 MHz at tt with the strong-inversion pair gm
+xcc   z     out   sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5                         $ Cc ~ 2.2 pF, UGF ~ 5 MHz at tt with the strong-inversion pair gm, 3 MHz at the cold res-high crossing
 
 * wire estimates
 cw1   x     vssa  20f
