@@ -20,35 +20,38 @@
 
 ## 1. Results
 
-The table below gives every row of both sign-off configurations with its worst figure over the five corners (over the 30 fixed-seed mismatch samples at tt for the offset rows), from `make test` on a fresh clone of commit 3632121 with an empty HOME, described in section 4. Every figure simulates `input_core` from its extracted layout and the other blocks from their schematics. `signoff` labels such a row "met on the schematic" because not every block is drawn, and only `input_core` is drawn by design. `model_agreement` compares the Verilog-A model, whose parameters come from block benches, with that netlist. The datasheet, `doc/datasheet.md`, gives the least, typical and greatest figure of each row from the same run.
+The table below gives every row of both sign-off configurations with its worst figure over the five corners (over the 30 fixed-seed mismatch samples at tt for the offset rows), from the sign-off run of design note 44 (`make signoff` in a checkout of commit 47bd15f, both configurations `SIGNOFF PASS`). Every figure simulates `input_core` from its extracted layout and the other blocks from their schematics. `signoff` labels such a row "met on the schematic" because not every block is drawn, and only `input_core` is drawn by design. `model_agreement` compares the Verilog-A model, whose parameters come from block benches, with that netlist. The datasheet, `doc/datasheet.md`, gives the least, typical and greatest figure of each row from the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `ugf_flatness` | <= 20 | 18.4 % | ff_hot | met |
-| `ugf_min` | >= 3 | 4.17 MHz | sf_hot | met |
-| `phase_margin` | >= 55 | 65.8 deg | ss_cold | met |
+| `ugf_flatness` | <= 20 | 18.6 % | fs_hot | met |
+| `ugf_min` | >= 3 | 3.29 MHz | sf_hot | met |
+| `phase_margin` | >= 55 | 57.7 deg | ss_cold | met |
 | `dc_gain` | >= 75 | 85.8 dB | ff_hot | met |
-| `offset_trimmed` | <= 0.5 | 0.379 mV | tt sample 15 | met |
-| `offset_over_temperature` | <= 2.0 | 0.526 mV | tt sample 30 | met |
-| `offset_untrimmed` | reported | 4.98 mV | tt sample 17 | reported |
-| `cmrr_trimmed` | >= 70, stretch | 73.7 dB | tt sample 28 | met, stretch |
+| `offset_trimmed` | <= 0.5 | 0.404 mV | tt sample 22 | met |
+| `offset_over_temperature` | <= 2.0 | 0.890 mV | tt sample 7 | met |
+| `offset_untrimmed` | reported | 5.99 mV | tt sample 29 | reported |
+| `cmrr_trimmed` | >= 70, stretch | 70.5 dB | tt sample 29 | met, stretch |
 | `swing_low` | <= 150 | 35.9 mV | sf_hot | met |
-| `swing_high` | <= 150 | 40.1 mV | ff_hot | met |
-| `supply_current` | <= 400 | 354 uA | tt | met |
-| `follower` | <= 5 | 0.157 mV | fs_hot | met |
-| `settling` | <= 1.0 | 0.372 us | tt | met |
-| `startup` | <= 10 | 0.186 mV | ff_hot | met |
-| `model_agreement` | <= 15 | 6.07 % | ff_hot | met |
-| `no_latch` | <= 1.2 | 0.343 x | ss_cold | met |
-| `no_switch_overlap` | <= 0.1 | 0.00711 x | fs_hot | met |
-| `ugf_flatness_3v0` | <= 20 | 18.2 % | ff_hot vdd=3.0 | met |
-| `large_step` | <= 1.5 | 0.928 us | sf_hot | met |
+| `swing_high` | <= 150 | 41.3 mV | ff_hot | met |
+| `supply_current` | <= 400 | 396 uA | tt | met |
+| `follower` | <= 5 | 0.186 mV | sf_hot | met |
+| `settling` | <= 1.0 | 0.425 us | tt | met |
+| `startup` | <= 10 | 0.284 mV | ff_hot | met |
+| `model_agreement` | <= 15 | 3.21 % | sf_hot | met |
+| `no_latch` | <= 1.2 | 0.382 x | ss_cold | met |
+| `no_switch_overlap` | <= 0.1 | 0.0123 x | sf_hot | met |
+| `ugf_flatness_3v0` | <= 20 | 16.0 % | ff_hot vdd=3.0 | met |
+| `large_step` | <= 1.5 | 0.898 us | sf_hot | met |
 | `trim_reference_start` | >= 0.9, <= 1.1 | 1 x | ff_hot | met |
-| `dac_linearity` | <= 10 | 0.00317 % | tt | met |
-| `trim_step_drift` | <= 10 | 0.684 % | tt | met |
-| `core_gm_flatness` | <= 20 | 16.6 % | ff_hot | met |
+| `dac_linearity` | <= 10 | 0.00234 % | tt | met |
+| `trim_step_drift` | <= 10 | 0.614 % | tt | met |
+| `pair_gmid` | <= 10 | 9.51 /V | ss_cold | met |
+| `pair_gmid_p` | <= 10 | 9.67 /V | ss_cold | met |
+| `stage_headroom` | <= 2.75 | 2.726 V | ss_cold | met |
+| `core_gm_flatness` | <= 20 | 19.5 % | ss_cold | met |
 
-The rows from `no_latch` to `trim_step_drift` are the project's own, and `core_gm_flatness` is the row of `signoff/input_core.toml` on the core alone. Without mismatch the trim steps are 0.651 mV (NMOS pair) and 0.650 mV (PMOS pair) at 27 C. The untrimmed offset ranges from 0.18 mV to 4.98 mV over the 30 samples. Every operating point of the 31 trim runs solved with the output within 50 mV of VDDA/2 and the trim reference at 0.984 or more of its nominal current.
+The rows from `no_latch` to `stage_headroom` are the project's own, and `core_gm_flatness` is the row of `signoff/input_core.toml` on the core alone. At 27 C the pairs run at gm/ID 7.34 /V (NMOS) and 7.96 /V (PMOS), in strong inversion. Without mismatch the trim steps are 0.651 mV (NMOS pair) and 0.655 mV (PMOS pair) at 27 C. The untrimmed offset ranges from 0.28 mV to 5.99 mV over the 30 samples. Every operating point of the 31 trim runs solved with the output within 50 mV of VDDA/2 and the trim reference at 0.983 or more of its nominal current. The UGF flatness was aimed at 15 % and stays at 18.6 %, which `signoff/pending` lists (design notes, section 43).
 
 ## 2. Set-up and tests
 
@@ -65,7 +68,7 @@ On a fresh clone of commit 3632121 with an empty HOME on an 8-core machine, `mak
 
 ## 3. Design
 
-When one pair is switched off near a rail, its tail current is steered through its switch into the opposite pair's 1:3 mirror, so the remaining pair runs at four times its tail current and its gm doubles. Split source degeneration flattens the handover peak. A cross inhibit and a supply guard keep both switches from conducting at once, which would otherwise close a positive loop through the two mirrors. A folded-cascode summing circuit adds the four drain currents, and a class-A PMOS output stage with a Miller capacitor and a series zero resistor drives the load. A self-biased beta multiplier with a start-up circuit biases every block.
+When one pair is switched off near a rail, its tail current is steered through its switch into the opposite pair's 1:3 mirror, so the remaining pair runs at four times its tail current and its gm doubles. Both pairs run in strong inversion (gm/ID at most 8 /V at 27 C and 10 /V at -40 C), where that doubling holds, and light split source degeneration, about 0.6 kOhm a side, trims the handover peak and carries the trim current. A cross inhibit and a supply guard keep both switches from conducting at once, which would otherwise close a positive loop through the two mirrors. A folded-cascode summing circuit adds the four drain currents, and a class-A PMOS output stage with a Miller capacitor and a series zero resistor drives the load. A self-biased beta multiplier with a start-up circuit biases every block.
 
 Each pair's push-pull trim DAC sinks current from one degenerated source of its pair and sources the same current into the other. The trim therefore acts only while that pair conducts, at its own end of the common-mode range. A small bandgap-type reference gives the DACs a unit current V0/R with R of the degeneration's resistor type, so one step is a fixed voltage over temperature. The trim codes are pins and the macro holds no logic, so no logic bench or digital flow is built.
 
@@ -95,7 +98,7 @@ Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/`
 
 ## 4. Verification
 
-`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and four planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit` and the circuit fault `mirror_one_to_one`. The model bench takes every parameter of `model/opamp_rrio.va` at each corner from block benches (the input core's gm over the common mode, the admittance at node x, the output stage and its compensation network), and compares the model's unity-gain frequency with the macro's loop on transistors, which feeds no parameter. Every bench that reads an operating point switches ngspice's transient fall-back off and checks the point, and every measure starts at a value that no result can take. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
+`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and four planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit` and the circuit fault `mirror_one_to_one`. The model bench takes every parameter of `model/opamp_rrio.va` at each corner from block benches (the input core's gm over the common mode, the admittance at node x, the output stage and its compensation network), and compares the model's unity-gain frequency with the macro's loop on transistors, which feeds no parameter. `benches/pair_op.sp` reads each pair's gm/ID at half its tail current and the stage headroom from bench-side replicas, drawn as the layout's fingers, whose terminals follow the extracted core's nets. Every bench that reads an operating point switches ngspice's transient fall-back off and checks the point, and every measure starts at a value that no result can take. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
 
 `make` exits non-zero on a failure only after both tables have been printed. The make targets are listed below.
 
@@ -115,18 +118,18 @@ Each pair's trim voltage follows (code - 16) x step. The trim routine in `trim/`
 | `make records-trim` | offset and trim of 10,000 synthetic parts at tt with the compiled model, from the trim bench's samples of the last `signoff run` (`doc/records.md`) |
 | `make records-transfer` | follower error and open-loop transfer of the compiled model over the full input and output range at the five corners (`doc/records.md`) |
 
-The planted faults, each a patch that `signoff` applies to a copy, are listed below with what they did in `make test` on a fresh clone of commit 3632121. Each is aimed at the shortest bench that its slip breaks.
+The planted faults, each a patch that `signoff` applies to a copy, are listed below with what they did in the sign-off run of design note 44. Each is aimed at the shortest bench that its slip breaks.
 
 | Fault | Configuration | Slip | Row it fails |
 |---|---|---|---|
-| `mirror_one_to_one` | `input_core` | both 1:3 tail mirrors cut to 1:1, in the netlist and the layout | `core_gm_flatness`, 26.2 % to 36.5 % at the five corners |
+| `mirror_one_to_one` | `input_core` | both 1:3 tail mirrors cut to 1:1, in the netlist and the layout | `core_gm_flatness`, 33.4 % to 38.8 % at the five corners |
 | `mirror_copy_on_unit` | `input_core` | one mirror copy drawn with its drain on the unit's net | LVS |
-| `no_startup` | `opamp_rrio` | start-up device of the bias removed | `startup`, 1043 mV at ss_cold |
+| `no_startup` | `opamp_rrio` | start-up device of the bias removed | `startup`, 1022 mV at ss_cold |
 | `trim_reference_no_startup` | `opamp_rrio` | start-up device of the trim reference removed | `trim_reference_start`, below 1e-7 at every corner |
-| `dac_msb_short` | `opamp_rrio` | most significant bit of every DAC array drawn with 15 units | `dac_linearity`, 99.98 % (it also moves the model's fitted steps, design note 31) |
-| `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 83 % to 125 % at the five corners |
+| `dac_msb_short` | `opamp_rrio` | most significant bit of every DAC array drawn with 15 units | `dac_linearity`, 99.96 % (it also moves the model's fitted steps, design note 31) |
+| `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 90 % to 129 % at the five corners |
 
-In that run `make test` took 1002 s on an 8-core machine: 180 Python tests passed in 2 s, `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` after 173 s (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` after 827 s (20 of 20 rows in 674 s, 4 of 4 faults caught in 153 s). Every figure equals that of the clean-clone CI run of commit f49fe2d to the last printed digit, except `model_agreement`, whose parameters now come from block benches (6.07 % against 2.16 %), and the new row `dac_linearity`. `signoff/pending` is empty. `.ci/run` on a clean clone of commit e6b58c2, which adds only documents to that commit, took 1054 s (17 min 34 s) with an empty HOME, ended with `SIGNOFF PASS` on both configurations with the locked limits compared, printed the empty `signoff/pending`, and gave every figure of both configurations equal to the run above.
+In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (23 of 23 rows in 953 s beside the two stretch rows, 4 of 4 faults caught in 223 s). The two runs took 21 min 18 s together on an 8-core machine, beside a crossings run on three of its cores. The 181 Python tests pass. `signoff/pending` holds three items: the UGF flatness aim of 15 %, and the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, where every row of the specification holds.
 
 ## 5. Documents
 

@@ -65,33 +65,36 @@ The five corners of the sign-off are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, re
 
 ## 4. Electrical characteristics
 
-The table below gives every row of the sign-off with its condition and limit. Min, Typ and Max are taken over the five corners of section 3 (Typ at tt) or, for the offset rows, over the 30 fixed-seed mismatch samples at tt (Typ the median). Worst at names the corner or sample closest to the limit. Every figure comes from `make test` on a fresh clone of commit 3632121 with an empty HOME (`signoff run` on both configurations), with `input_core` simulated from its extracted layout and every other block from its schematic. `model_agreement` compares the Verilog-A model, with its parameters from block benches, against that netlist. The table was typed out from that run's `values.csv` by `plots/characteristics.py` (`make characteristics`).
+The table below gives every row of the sign-off with its condition and limit. Min, Typ and Max are taken over the five corners of section 3 (Typ at tt) or, for the offset rows, over the 30 fixed-seed mismatch samples at tt (Typ the median). Worst at names the corner or sample closest to the limit. Every figure comes from the sign-off run of design note 44 (`make signoff` in a checkout of commit 47bd15f, `signoff run` on both configurations), with `input_core` simulated from its extracted layout and every other block from its schematic. `model_agreement` compares the Verilog-A model, with its parameters from block benches, against that netlist. The table was typed out from that run's `values.csv` by `plots/characteristics.py` (`make characteristics`).
 
 | Row | Condition | Limit | Min | Typ | Max | Unit | Worst at | From |
 |---|---|---|---|---|---|---|---|---|
-| `ugf_flatness` | worst deviation of the unity-gain frequency from its mid-supply value, common mode 0 V to VDDA, extracted core | <= 20 | 7.12 | 10.4 | 18.4 | % | ff_hot | extracted core |
-| `ugf_min` | lowest unity-gain frequency, common mode 0 V to VDDA, extracted core | >= 3 | 4.17 | 5.51 | 7.11 | MHz | sf_hot | extracted core |
-| `phase_margin` | lowest phase margin of the unity-gain loop, common mode 0 V to VDDA, extracted core | >= 55 | 65.8 | 72.5 | 77.9 | deg | ss_cold | extracted core |
-| `dc_gain` | lowest open-loop DC gain, common mode 0 V to VDDA | >= 75 | 85.8 | 98.3 | 99.7 | dB | ff_hot | extracted core |
-| `offset_trimmed` | worst absolute offset at 0 V and VDDA common mode after trim, 27 C | <= 0.5 | 0.0694 | 0.226 | 0.379 | mV | tt sample 15 | extracted core |
-| `offset_over_temperature` | worst absolute offset at 0 V and VDDA common mode at -40 C and 125 C, codes found at 27 C held | <= 2.0 | 0.137 | 0.336 | 0.526 | mV | tt sample 30 | extracted core |
-| `offset_untrimmed` | worst absolute offset at 0 V and VDDA common mode at mid code, reported | reported, stretch | 0.18 | 1.63 | 4.98 | mV | tt sample 17 | extracted core |
-| `cmrr_trimmed` | common-mode rejection over 0 V to VDDA after trim | >= 70, stretch | 73.7 | 80.1 | 89.3 | dB | tt sample 28 | extracted core |
+| `ugf_flatness` | worst deviation of the unity-gain frequency from its mid-supply value, common mode 0 V to VDDA, extracted core | <= 20 | 12.8 | 12.8 | 18.6 | % | fs_hot | extracted core |
+| `ugf_min` | lowest unity-gain frequency, common mode 0 V to VDDA, extracted core | >= 3 | 3.29 | 4.42 | 5.7 | MHz | sf_hot | extracted core |
+| `phase_margin` | lowest phase margin of the unity-gain loop, common mode 0 V to VDDA, extracted core | >= 55 | 57.7 | 63 | 68.1 | deg | ss_cold | extracted core |
+| `dc_gain` | lowest open-loop DC gain, common mode 0 V to VDDA | >= 75 | 85.8 | 94.2 | 94.8 | dB | ff_hot | extracted core |
+| `offset_trimmed` | worst absolute offset at 0 V and VDDA common mode after trim, 27 C | <= 0.5 | 0.0458 | 0.282 | 0.404 | mV | tt sample 22 | extracted core |
+| `offset_over_temperature` | worst absolute offset at 0 V and VDDA common mode at -40 C and 125 C, codes found at 27 C held | <= 2.0 | 0.251 | 0.448 | 0.89 | mV | tt sample 7 | extracted core |
+| `offset_untrimmed` | worst absolute offset at 0 V and VDDA common mode at mid code, reported | reported, stretch | 0.284 | 2.47 | 5.99 | mV | tt sample 29 | extracted core |
+| `cmrr_trimmed` | common-mode rejection over 0 V to VDDA after trim | >= 70, stretch | 70.5 | 77.5 | 90.8 | dB | tt sample 29 | extracted core |
 | `swing_low` | lowest output into 10 pF and 50 kOhm to VDDA/2 | <= 150 | 28.8 | 34.7 | 35.9 | mV | sf_hot | extracted core |
-| `swing_high` | VDDA less the highest output into 10 pF and 50 kOhm to VDDA/2 | <= 150 | 14.6 | 18.3 | 40.1 | mV | ff_hot | extracted core |
-| `supply_current` | quiescent supply current from a transient, output held at VDDA/2, worst of 0 V, VDDA/2 and VDDA common mode | <= 400 | 354 | 354 | 354 | uA | tt | extracted core |
-| `follower` | unity-gain follower, 1 ms input ramp from 0 V to VDDA, worst error for outputs 0.2 V to VDDA - 0.2 V | <= 5 | 0.0861 | 0.119 | 0.157 | mV | fs_hot | extracted core |
-| `settling` | unity-gain follower, 1 V step up and down, time to stay within 1 mV | <= 1.0 | 0.372 | 0.372 | 0.372 | us | tt | extracted core |
-| `startup` | unity-gain followers with inputs at VDDA/4 and 3 VDDA/4, worst output error after a 1 ms supply ramp from 0 V | <= 10 | 0.033 | 0.054 | 0.186 | mV | ff_hot | extracted core |
-| `model_agreement` | Verilog-A model against transistors, unity-gain frequency at 0 V, VDDA/2 and VDDA common mode | <= 15 | 0.783 | 0.824 | 6.07 | % | ff_hot | model and extracted core |
-| `no_latch` | input-stage tail currents after a supply ramp from 0 V, inputs at VDDA/2, over their largest design value of 4 I_T | <= 1.2 | 0.252 | 0.252 | 0.343 | x | ss_cold | extracted core |
-| `no_switch_overlap` | smaller of the two switch currents over I_T after the same ramp, since the design never lets both conduct | <= 0.1 | 6.67e-05 | 6.67e-05 | 0.00711 | x | fs_hot | extracted core |
-| `ugf_flatness_3v0` | UGF deviation over 0 V to VDDA at 3.0 V, so the supply guard must stay off at the lowest supply | <= 20 | 8.65 | 13.4 | 18.2 | % | ff_hot vdd=3.0 | extracted core |
-| `large_step` | follower steps between 0.15 V and VDDA - 0.15 V, up and down, time after which the output stays within 1 mV of its final value until the next step | <= 1.5 | 0.67 | 0.761 | 0.928 | us | sf_hot | extracted core |
+| `swing_high` | VDDA less the highest output into 10 pF and 50 kOhm to VDDA/2 | <= 150 | 14.9 | 18.7 | 41.3 | mV | ff_hot | extracted core |
+| `supply_current` | quiescent supply current from a transient, output held at VDDA/2, worst of 0 V, VDDA/2 and VDDA common mode | <= 400 | 396 | 396 | 396 | uA | tt | extracted core |
+| `follower` | unity-gain follower, 1 ms input ramp from 0 V to VDDA, worst error for outputs 0.2 V to VDDA - 0.2 V | <= 5 | 0.111 | 0.144 | 0.186 | mV | sf_hot | extracted core |
+| `settling` | unity-gain follower, 1 V step up and down, time to stay within 1 mV | <= 1.0 | 0.425 | 0.425 | 0.425 | us | tt | extracted core |
+| `startup` | unity-gain followers with inputs at VDDA/4 and 3 VDDA/4, worst output error after a 1 ms supply ramp from 0 V | <= 10 | 0.045 | 0.079 | 0.284 | mV | ff_hot | extracted core |
+| `model_agreement` | Verilog-A model against transistors, unity-gain frequency at 0 V, VDDA/2 and VDDA common mode | <= 15 | 0.833 | 1.49 | 3.21 | % | sf_hot | model and extracted core |
+| `no_latch` | input-stage tail currents after a supply ramp from 0 V, inputs at VDDA/2, over their largest design value of 4 I_T | <= 1.2 | 0.252 | 0.253 | 0.382 | x | ss_cold | extracted core |
+| `no_switch_overlap` | smaller of the two switch currents over I_T after the same ramp, since the design never lets both conduct | <= 0.1 | 0.000264 | 0.000264 | 0.0123 | x | sf_hot | extracted core |
+| `ugf_flatness_3v0` | UGF deviation over 0 V to VDDA at 3.0 V, so the supply guard must stay off at the lowest supply | <= 20 | 13.4 | 14.7 | 16 | % | ff_hot vdd=3.0 | extracted core |
+| `large_step` | follower steps between 0.15 V and VDDA - 0.15 V, up and down, time after which the output stays within 1 mV of its final value until the next step | <= 1.5 | 0.558 | 0.558 | 0.898 | us | sf_hot | extracted core |
 | `trim_reference_start` | trim reference current 0.2 ms after a 1 ms supply ramp over its operating-point value, from the voltage across R2; a dead reference reads 0 and a 10 % error would use the whole step-drift budget | >= 0.9, <= 1.1 | 1 | 1 | 1 | x | ff_hot | extracted core |
-| `dac_linearity` | worst step of either trim DAC between neighbouring codes against its mean step over the 31 steps, at the pair's own end, without mismatch | <= 10 | 0.00317 | 0.00317 | 0.00317 | % | tt | extracted core |
-| `trim_step_drift` | worst change of either DAC step at -40 C and 125 C against its 27 C value, codes 0 and 31, without mismatch | <= 10 | 0.684 | 0.684 | 0.684 | % | tt | extracted core |
-| `core_gm_flatness` | worst deviation of the input core's transconductance into the summing node x from its mid-supply value, common mode 0 V to VDDA | <= 20 | 7.58 | 13.4 | 16.6 | % | ff_hot | extracted core |
+| `dac_linearity` | worst step of either trim DAC between neighbouring codes against its mean step over the 31 steps, at the pair's own end, without mismatch | <= 10 | 0.00234 | 0.00234 | 0.00234 | % | tt | extracted core |
+| `trim_step_drift` | worst change of either DAC step at -40 C and 125 C against its 27 C value, codes 0 and 31, without mismatch | <= 10 | 0.614 | 0.614 | 0.614 | % | tt | extracted core |
+| `pair_gmid` | gm/ID of one NMOS pair device at its mid-supply current, so that four times the tail current doubles the pair's gm | <= 10 | 4.15 | 7.34 | 9.51 | /V | ss_cold | extracted core |
+| `pair_gmid_p` | gm/ID of one PMOS pair device at its mid-supply current | <= 10 | 4.82 | 7.96 | 9.67 | /V | ss_cold | extracted core |
+| `stage_headroom` | V_GS,n + V_SG,p of the pairs to their tail nodes, degeneration included, plus both tails' V_Dsat, at mid-supply, so the two switches stay apart at 3.0 V | <= 2.75 | 2.73 | 2.73 | 2.73 | V | ss_cold | extracted core |
+| `core_gm_flatness` | worst deviation of the input core's transconductance into the summing node x from its mid-supply value, common mode 0 V to VDDA | <= 20 | 10.5 | 10.5 | 19.5 | % | ss_cold | extracted core |
 
 ## 5. Trim
 
@@ -99,7 +102,7 @@ Each pair is trimmed at its own end of the common-mode range, with the output he
 
 1. Set both codes to 16 (10000).
 2. Measure the input offset with the common mode at 0 V (PMOS pair, `vos_p_mv`) and at VDDA (NMOS pair, `vos_n_mv`).
-3. Take the nominal step of each DAC from characterisation (0.651 mV for the NMOS pair and 0.650 mV for the PMOS pair at 27 C), or measure it as the offset change between codes 0 and 31 divided by 31.
+3. Take the nominal step of each DAC from characterisation (0.651 mV for the NMOS pair and 0.655 mV for the PMOS pair at 27 C), or measure it as the offset change between codes 0 and 31 divided by 31.
 4. Run the trim routine, which returns both codes:
 
 ```
@@ -111,23 +114,23 @@ where `measured.txt` holds the four lines `vos_n_mv = ...`, `vos_p_mv = ...`, `s
 
 ## 6. Application notes
 
-**Driving the ADC.** As a unity-gain follower into the 10 pF sampling load, a 1 V step settles to within 1 mV in 0.37 us at tt, and a step between 0.15 V and VDDA - 0.15 V in at most 0.93 us at the worst corner. Give the ADC an acquisition time of at least 1.5 us after a full-scale input change. The kickback of the ADC's own sampling switch was not simulated. A small series resistor between `out` and a switched sampling capacitor keeps the charge injection away from the output stage, at the cost of its RC time in the acquisition.
+**Driving the ADC.** As a unity-gain follower into the 10 pF sampling load, a 1 V step settles to within 1 mV in 0.43 us at tt, and a step between 0.15 V and VDDA - 0.15 V in at most 0.90 us at the worst corner. Give the ADC an acquisition time of at least 1.5 us after a full-scale input change. The kickback of the ADC's own sampling switch was not simulated. A small series resistor between `out` and a switched sampling capacitor keeps the charge injection away from the output stage, at the cost of its RC time in the acquisition.
 
-**Input range.** The follower error stays below 0.16 mV for outputs from 0.2 V to VDDA - 0.2 V at every corner. The output reaches within 36 mV of ground and 40 mV of VDDA into the stated load, so an input closer to a rail than that is clipped by the output, not by the input stage.
+**Input range.** The follower error stays below 0.2 mV for outputs from 0.2 V to VDDA - 0.2 V at every corner. The output reaches within 36 mV of ground and 42 mV of VDDA into the stated load, so an input closer to a rail than that is clipped by the output, not by the input stage.
 
 **Comparators.** The input offset after trim and its drift over temperature hold at both ends of the range, so a comparator threshold can be set anywhere from 0 V to VDDA.
 
-**Supply.** The macro starts from a supply ramp of 1 ms from 0 V at every corner with its own bias start-up, and its trim reference starts with it. The quiescent current is 354 uA at tt.
+**Supply.** The macro starts from a supply ramp of 1 ms from 0 V at every corner with its own bias start-up, and its trim reference starts with it. The quiescent current is 396 uA at tt.
 
 ## 7. Layout
 
-`input_core` is drawn by `layout/input_core.py` and checked for DRC (KLayout deck and Magic's full rules), LVS against `spice/input_core.spice` and capacitance extraction by `signoff run signoff/input_core.toml`. Every figure of section 4 simulates the core from that extraction. The NMOS pair sits in an isolated p-well over deep n-well with its body at the common source, the PMOS pair in its own n-well, both cross-coupled in two rows with dummies at the ends. The 1:3 mirrors are interdigitated about their unit, the top mirror and the fold sources are common-centroid, and each pair's degeneration resistors are interleaved. The block measures 216 um by 300 um (64,962 um2 in the LVS check).
+`input_core` is drawn by `layout/input_core.py` and checked for DRC (KLayout deck and Magic's full rules), LVS against `spice/input_core.spice` and capacitance extraction by `signoff run signoff/input_core.toml`. Every figure of section 4 simulates the core from that extraction. The NMOS pair sits in an isolated p-well over deep n-well with its body at the common source, the PMOS pair in its own n-well, both cross-coupled in two rows with dummies at the ends. The 1:3 mirrors are interdigitated about their unit, the top mirror and the fold sources are common-centroid, and each pair's degeneration resistors are interleaved. The pairs are long devices (NMOS 13.6/8.2, PMOS 33/7) in strong inversion, drawn as four fingers a side. The block measures 225 um by 293 um (66,159 um2 in the LVS check).
 
 ![input_core layout](input_core_layout.png)
 
 ## 8. Plots
 
-The plots below are drawn by `make plots` from the figures that the benches print, on the extracted core, from the clean-clone CI run of commit f49fe2d and the bode and step benches run on the same design.
+The plots below are drawn by `make plots` from the figures that the benches print, on the extracted core, from the sign-off run of section 4 and the bode and step benches of `benches/plots.toml` run on the same design.
 
 ![UGF and phase margin over the common mode](ugf_pm_cm.png)
 
@@ -139,6 +142,6 @@ The plots below are drawn by `make plots` from the figures that the benches prin
 
 ## 9. Model
 
-`model/opamp_rrio.va` is a behavioural Verilog-A model with the macro's ports, compiled by OpenVAF (`make model`). Its parameters are taken at each corner by the model bench from simulations of the blocks (the input core's gm over the common mode, the admittance at node x, and the output stage with its compensation network), and none from the macro's loop. Its unity-gain frequency then agrees with the transistors' within 6.1 % at 0 V, VDDA/2 and VDDA at every corner (worst at VDDA at ff_hot, in the run of section 4). `model/README.md` gives its equations and parameters.
+`model/opamp_rrio.va` is a behavioural Verilog-A model with the macro's ports, compiled by OpenVAF (`make model`). Its parameters are taken at each corner by the model bench from simulations of the blocks (the input core's gm over the common mode, the admittance at node x, and the output stage with its compensation network), and none from the macro's loop. Its unity-gain frequency then agrees with the transistors' within 3.3 % at 0 V, VDDA/2 and VDDA at every corner (worst at VDDA/2 at sf_hot, in the run of section 4). `model/README.md` gives its equations and parameters.
 
-The model carries the records that CI cannot afford (`doc/records.md`). Over 10,000 synthetic parts at tt, drawn from the offsets of the 30 mismatch samples and the spread of the fitted steps and trimmed by the trim routine, every part met 0.5 mV at both ends, with a median of 0.232 mV and a largest residual of 0.470 mV, and no code was clipped. The records also give the follower error and the open-loop transfer over the full input and output range at the five corners.
+The model carries the records that CI cannot afford (`doc/records.md`). Over 10,000 synthetic parts at tt, drawn from the offsets of the 30 mismatch samples and the spread of the fitted steps and trimmed by the trim routine, every part met 0.5 mV at both ends, with a median of 0.232 mV and a largest residual of 0.486 mV, and no code was clipped. The records also give the follower error and the open-loop transfer over the full input and output range at the five corners.

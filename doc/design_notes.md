@@ -191,3 +191,74 @@ The DAC linearity bench reads the offset at every code of each DAC at its pair's
 ## 38. CI time
 
 The clean-clone CI run of commit 5cc9792 took 29 min 9 s, of which the planted faults took 847 s, because a fault reruns its row at every corner and two faults reran the longest benches: the 1:1 mirror reran `ac_cm` over the common-mode sweep, and the DAC bit-weight slip reran the trim bench over 30 samples. The mirror fault now fails `core_gm_flatness` of the core's own configuration (26.2 % to 36.5 %, about 100 s), and the bit-weight slip fails the new row `dac_linearity` (one run at tt, about 120 s). In `make test` on a fresh clone of commit 3632121 the faults took 153 s and the rows 674 s, and `make test` took 1002 s in all. `.ci/run` on a clean clone of commit e6b58c2 took 1054 s (rows 730 s, faults 142 s). The rows are bound by `ac_cm`, whose 166 operating points each need gmin stepping. Ending its AC sweep at 100 MHz instead of 1 GHz saved nothing (8 min 44 s against 8 min 51 s for the two runs at tt), so the operating points, not the AC points, set its time. In that run the two `ac_cm` runs at 3.0 V of `ugf_flatness_3v0` started 392 s and 395 s after the first bench, once the runs of the locked rows had been dispatched, and the last of them ended 671 s after the start, 153 s after every bench other than `ac_cm`.
+
+## 39. Input pairs in strong inversion
+
+The pairs of notes 21 to 25 (NMOS 56/2, PMOS 115/2) ran near weak inversion. `benches/pair_op.sp` read gm/ID 17.7 /V and 16.6 /V at tt and 22.8 /V and 19.3 /V at `ss_cold` on that build, so four times the tail current gave about three times the gm and 2.6 kOhm of source degeneration held the end plateaus down. The pairs were resized from the table that `make gmid` prints for L = 8 um, where one square carries 2.634 uA (NMOS) and 1.042 uA (PMOS) at gm/ID = 8 at tt, and 2.553 uA and 0.826 uA at gm/ID = 10 at `ss_cold`. At 5 uA a device this allows W/L up to 1.90 (NMOS) and 4.80 (PMOS). The NMOS pair is 13.6/8.2 (W/L 1.66, 112 um2) and the PMOS pair 33/7 (W/L 4.71, 231 um2).
+
+Heavy degeneration then worked against the pairs, because it cuts the gm at four times the tail current more than at the tail current, and both ends fell below mid-supply. Each step below was run with `signoff sim signoff/input_core.toml core_gm` at the five corners, on the schematic core for the first four steps and on the extracted core after them. The figures are `core_gm_flatness` at tt, `ss_cold`, `ff_hot`, `sf_hot` and `fs_hot`.
+
+| Step | Pairs | Pair degeneration | Switch references (`xrrn`, `xrrp`) | core_gm_flatness (%) |
+|---|---|---|---|---|
+| 1 | 14/8, 32/7 | l = 45, 2.6 kOhm | l = 100, 100 | 20.6, 28.8, 22.3, 25.8, 22.3 |
+| 2 | 14/8, 32/7 | l = 12 | l = 100, 100 | 15.4, 26.1, 17.5, 21.8, 17.3 |
+| 3 | 14/8, 32/7 | l = 12 | l = 60, 50 | 12.4, 23.2, 14.5, 18.7, 15.3 |
+| 4 | 13.6/8.2, 33/6.8 | l = 12 | l = 60, 50 | 9.6, 19.9, 17.0, 20.4, 17.8 |
+| 5 | 13.6/8.2, 33/6.8 | l = 9, 0.58 kOhm | l = 50, 40 | 9.8, 19.4, 17.2, 19.5, 17.8 |
+| 6 | 13.6/8.2, 32.5/7 | l = 9 | l = 50, 40 | 11.1, 21.0, 16.0, 18.8, 16.7 |
+| 7 | 13.6/8.2, 33/7 | l = 9 | l = 50, 32 | 10.5, 19.5, 17.4, 19.3, 18.2 |
+
+Degeneration of l = 20 and l = 30 in step 2 read worse at every corner, and l = 6 in step 4 read about one point better but needs half again the DAC current, which the supply current cannot carry. Switch references of l = 40 and 30 put the tails in triode at the hot corners. Step 5 left the PMOS pair at gm/ID 8.15 /V at tt. Step 6 brought it to 7.90 /V, but the PMOS pair's handover at `ss_cold` moved onto mid-supply (1.58 V at 3.0 V), and its peak set the mid-supply reference 6 % above the dip beside it. A shorter PMOS switch reference in step 7 moves that handover up and leaves the PMOS pair at 7.96 /V. The reference of l = 34 read 20.3 % at `ss_cold`, and l = 28 read 19.6 % there but 17.9 % at `ff_hot`. In the final run the core's gm at either end stays 9 % to 19 % below its mid-supply value, from mobility degradation at the larger overdrive, and the hot corners lose most. The ratio of the NMOS end to the PMOS end moves from 1.06 at `ss_cold` to 0.90 at `fs_hot`, so the two worst corners pull the PMOS pair's size in opposite directions.
+
+The Miller capacitor fell from 3.7 pF to about 2.2 pF (33.5 um by 33.5 um, notes 41 and 45) with the pair gm, and Rz rose from l = 10 to l = 15 (3.6 kOhm to 5.1 kOhm) for the lower UGF. In the sign-off run of note 44 the UGF at mid-supply read 5.06 MHz at tt and 3.94 MHz at `sf_hot` (about 5.6 MHz and 4.5 MHz before), the lowest UGF 3.29 MHz (`sf_hot`) and the lowest phase margin 57.7 deg (`ss_cold`), against 65.8 deg before. The tail current I_T stays at 10 uA, because a higher one would raise both V_GS and use up the headroom row.
+
+## 40. Trim DACs out of compliance after the lighter degeneration
+
+The trim step is 2 n I R_deg, so 0.58 kOhm instead of 2.6 kOhm needs about 4.4 times the unit current for the same 0.65 mV. The DAC units of 2/20 (sinks) and 4/20 (sources) were left in place at first. The units of the pair that is switched off then left saturation, and the DAC's net current into that pair's sources reduced the current its switch steers to the other pair. The UGF fell at both ends, and `signoff run signoff/opamp_rrio.toml` read `ugf_flatness` of 19.8 % at tt and 20.7 %, 21.9 % and 23.6 % at `ff_hot`, `sf_hot` and `fs_hot`, against 9.4 % at tt with the DACs disconnected in a copy. The units are now 6/6 and 12/6 (W/L 1 and 2, 36 um2 and 72 um2), which stay saturated within 0.15 V of their rail.
+
+The trim reference first took the larger current in its own core, with `segment_length` of 110 um. Its branches then lost headroom, and its current read 0.927 (tt) and 0.916 (-40 C) of the operating point after the supply ramp, and zero at `ss_cold`. The core now runs at its former current (`segment_length` 466 um against 521 um) and each output is four repeated stacks, a 4:1 copy. `make blocks` on the design of commit 7ee6678 read a unit current of 398 nA (NMOS DAC) and 419 nA (PMOS DAC) at tt, and the trim reference with both DACs drew 66.9 uA at mid code, a sixth of the macro's supply current. Over 25 mismatch seeds one sample's step erred by 0.92 % and 1.24 % (sigma). Without mismatch the trim bench read steps of 0.651 mV (NMOS pair) and 0.655 mV (PMOS pair) at 27 C and a drift of 0.614 % over temperature, and `trim_reference_start` read 1.000 at every corner (the sign-off run of note 44).
+
+## 41. Summing-circuit offset after the resize
+
+With the pair gm about halved, every summing-circuit share of the input offset doubled. `make offset-budget` on the resized pairs with the top mirror of note 24 (200/1.5) gave a sigma of 2.62 mV, 2.61 mV and 3.15 mV at 0 V, VDDA/2 and VDDA, of which the top mirror took 1.79 mV, 2.10 mV and 2.53 mV. The trim span's shorter side of 9.75 mV holds the worst of 30 samples only at a sigma of 2.6 mV or less. More top-mirror degeneration would have taken headroom from the output branch, which the class-AB stage needs, so the mirror was redrawn at 300/2.25, the same W/L at 2.25 times the area. `make offset-budget`, which runs on the schematic, gave the table below on the design of commit 7ee6678, in mV of input offset (sigma).
+
+| Group | 0 V | VDDA/2 | VDDA |
+|---|---|---|---|
+| NMOS pair (`xmn1`, `xmn2`) | 0 | 0.547 | 1.121 |
+| PMOS pair (`xmp1`, `xmp2`) | 1.197 | 0.587 | 0 |
+| Bottom fold sources (`xmfa`, `xmfb`) | 1.409 | 1.236 | 1.381 |
+| Top mirror (`xmta`, `xmtb`) | 1.202 | 1.402 | 1.714 |
+| Bottom cascodes | 0.104 | 0.149 | 0.193 |
+| Top cascodes | 0.018 | 0.032 | 0.107 |
+| NMOS pair degeneration | 0 | 0.005 | 0.036 |
+| PMOS pair degeneration | 0.036 | 0.005 | 0 |
+| Fold degeneration | 0.470 | 0.420 | 0.473 |
+| Top mirror degeneration | 0.095 | 0.242 | 0.449 |
+| Total | 2.260 | 2.096 | 2.564 |
+
+The larger mirror lowers its pole at 10 uA. With the 2.1 pF Miller capacitor first tried, a coarse common-mode sweep of `ac_cm` on the extracted core read a phase margin of 55.8 deg at `ff_hot`, and 2.3 pF (34 um by 34 um) brought it to 59.4 deg. Note 45 took it back to about 2.2 pF. Over the 30 samples the untrimmed offset reached 5.99 mV (the sign-off run of note 44).
+
+## 42. Operating points of the pairs from replicas
+
+Magic's extraction renames every device, so `pair_op` cannot read the pair devices by name. It drives bench-side replicas from the core's nets through unity VCVSs and checks Kirchhoff's law at each tail node. The first check summed the pair drain currents and failed by 11 % at `ss_cold` (PMOS side), because the trim DAC adds its net current at the pair sources. It now sums replicas of the degeneration, and the DAC's net current is printed. The extracted core then read -5.5 % on the NMOS side, because the replicas were single 8 um devices while the layout draws 4 um fingers, and two 4 um devices carried 11.5 % less than one 8 um device at a gate voltage of 0.9 V, -40 C and `ss` in a one-device test. The replicas now follow the drawn fingers and the check reads within 1e-4 at every corner. The schematic core, which keeps the wider single devices, fails the same check at `ss_cold` with `--schematic`, so `pair_op` is read on the extracted core, as the sign-off runs it.
+
+## 43. UGF flatness within 15 %
+
+The aim was a UGF flatness within 15 % at every corner on the extracted core, so that it no longer rests on the degeneration. The attempts on it are listed below, each a run of `ac_cm` on the extracted core at the five corners, with the worst corner named.
+
+| Attempt | Change | Worst UGF flatness | Run |
+|---|---|---|---|
+| 1 | step 5 of note 39, DAC units of 2/20 and 4/20 | 23.6 % (`fs_hot`) | `signoff run signoff/opamp_rrio.toml` |
+| 2 | DAC units of 6/6 and 12/6 (note 40) | 18.3 % (`fs_hot`) | coarse sweep of 0.15 V steps |
+| 3 | step 6 of note 39, top mirror 300/2.25, Cc 2.3 pF | 18.7 % (`ss_cold`) | `make signoff` on the working tree |
+| 4 | step 7 of note 39, Cc 2.2 pF (note 45) | 18.6 % (`fs_hot`) | the sign-off run of note 44 |
+
+The ends stay short of mid-supply because of mobility degradation at four times the tail current and the drift of the NMOS to PMOS gm ratio with temperature, and at 3.0 V the two handovers lie close to mid-supply. The aim stays in `signoff/pending` with the best figure, 18.6 %. The locked limit of 20 % is met at every corner.
+
+## 44. Sign-off of the resized design
+
+`make signoff` ran both configurations in a checkout of commit 47bd15f, whose uncommitted changes were documents only. It took 21 min 18 s on 8 cores beside a `make crossings` run on three of them, and both configurations ended with `SIGNOFF PASS`. The rows closest to their limits were `ugf_flatness` at 18.6 % (`fs_hot`), `core_gm_flatness` at 19.5 % (`ss_cold`), `stage_headroom` at 2.726 V, `supply_current` at 395.7 uA, `ugf_min` at 3.29 MHz (`sf_hot`) and the stretch row `cmrr_trimmed` at 70.5 dB. The phase margin was 57.7 deg at the lowest (`ss_cold`). Over the 31 trim runs every operating point solved, and the trim reference read 0.983 or more of its nominal current. The untrimmed offset reached 5.99 mV over the 30 samples, inside the trim span.
+
+## 45. Lowest UGF at the cold res-high crossing
+
+With Cc at 34 um by 34 um, `make crossings` on commit 7ee6678 read `ugf_min` of 2.98 MHz at `ss_cold_rhigh` (3.0 V, -40 C, res and cap high) against 3 MHz, where the low bias current of the high resistors and the high MIM capacitance meet. Every other row held at every crossing. Cc is now 33.5 um by 33.5 um (about 2.2 pF). A coarse common-mode sweep of `ac_cm` on a copy then read 3.07 MHz there and a phase margin of 57.1 deg at the lowest (`sf_cold_3v6` at 3.0 V). `make crossings` on commit 47bd15f then read 3.06 MHz there and held every row of the specification at every crossing (`doc/crossings.md`, section 5). It also showed that the rows on the pairs hold only at the five sign-off corners. With high resistors at -40 C the tails fall to about 5.6 uA and the pairs reach gm/ID 11.8 /V and 11.9 /V, and with low resistors at 125 C and 3.0 V the tails' V_Dsat lifts the headroom sum to 2.93 V (`ss_hot_3v0`). Both are listed in `signoff/pending`. Holding gm/ID at 10 /V with 5.6 uA would need pairs narrower by about a quarter, which would take the headroom sum at `ss_cold` past 2.75 V, so the remedy is a tail current that does not follow the resistor corner.

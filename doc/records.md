@@ -4,45 +4,45 @@ The records run the compiled Verilog-A model of `opamp_rrio` (`build/model/opamp
 
 ## 1. Runs
 
-The figures below come from the two runs in the table, made one after the other on 25 December 2026 in a checkout of the commit shown. The checkout held uncommitted edits to documents and their figures only, which neither record reads, so the run records give the commit as `b475d6eeb6 (uncommitted changes)`.
+The figures below come from the two runs in the table, made one after the other on 25 December 2026 in a checkout of the commit shown. The checkout held uncommitted edits to documents and their figures only, which neither record reads, so the run records give the commit as `47bd15f4f3 (uncommitted changes)`.
 
 | Target | Command | Commit | Started (UTC) | Wall time |
 |---|---|---|---|---|
-| `records-trim` | `make records-trim SIGNOFF_RUN=/work/ci/build/signoff/opamp_rrio RECORDS_JOBS=3` | b475d6e | 09:52:43 | 314 s |
-| `records-transfer` | `make records-transfer RECORDS_JOBS=3` | b475d6e | 09:58:00 | 85 s |
+| `records-trim` | `make records-trim RECORDS_JOBS=2` | 47bd15f | 19:15:45 | 292 s |
+| `records-transfer` | `make records-transfer RECORDS_JOBS=2` | 47bd15f | 19:20:37 | 61 s |
 
-Of the 314 s of `records-trim`, the model bench at the five corners took 83 s, the model bench over 10 mismatch samples 183 s, and the record itself 45 s, of which its two ngspice sessions over the 10,000 parts took 22.9 s and 21.4 s. Each of the five sessions of `records-transfer` took 14 s to 19 s. Both `signoff sim` calls ran with `-j 3`.
+Most of `records-trim` went to the model bench at the five corners and over 10 mismatch samples. The record itself took 24 s, of which its two ngspice sessions over the 10,000 parts took 12.6 s and 11.6 s. Each of the five sessions of `records-transfer` took 10 s to 13 s. Both `signoff sim` calls ran with `-j 2`, beside a `make crossings` run on three more cores.
 
 ## 2. Model parameters
 
-The parameter files were made inside `make records-trim` by `signoff sim signoff/opamp_rrio.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 3 --out build/records/model`, from 09:52:44 to 09:54:07 UTC, with `input_core` simulated from its extracted layout and the other blocks from their schematics. `make records-transfer` used the same files. The sign-off run named in section 3.1 holds the parameter files of its own model bench at the same five corners, but the records did not use them, because `MODEL_RUN` was left at its default of `build/records/model`. The two sets of files are identical line for line. The table below gives the parameters of the files that the records depend on most.
+The parameter files were made inside `make records-trim` by `signoff sim signoff/opamp_rrio.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 2 --out build/records/model`, with `input_core` simulated from its extracted layout and the other blocks from their schematics. `make records-transfer` used the same files. The table below gives the parameters of the files that the records depend on most.
 
 | Corner | VDDA (V) | `vos_n0` (uV) | `vos_p0` (uV) | `step_n` (mV) | `step_p` (mV) |
 |---|---|---|---|---|---|
-| tt | 3.3 | -66.7 | 12.7 | 0.650963 | 0.649895 |
-| ss_cold | 3.0 | -42.4 | 13.7 | 0.648827 | 0.647148 |
-| ff_hot | 3.6 | -435.2 | 34.3 | 0.664450 | 0.650598 |
-| sf_hot | 3.0 | -140.1 | 19.6 | 0.650533 | 0.639065 |
-| fs_hot | 3.0 | -168.1 | 24.7 | 0.649928 | 0.644788 |
+| tt | 3.3 | -100.5 | 17.7 | 0.651077 | 0.654792 |
+| ss_cold | 3.0 | -61.6 | 22.1 | 0.650492 | 0.650514 |
+| ff_hot | 3.6 | -435.9 | 35.0 | 0.650047 | 0.654356 |
+| sf_hot | 3.0 | -199.7 | 24.5 | 0.647043 | 0.640886 |
+| fs_hot | 3.0 | -261.4 | 28.8 | 0.648817 | 0.647610 |
 
 ## 3. Offset and trim
 
 ### 3.1 Parts
 
-Each part has an untrimmed offset for each pair and an actual step for each DAC, drawn from normal distributions by numpy's `default_rng` with seed 20261225, in the order `vos_n0`, `vos_p0`, `step_n`, `step_p`, 10,000 values each. The offsets are spread as the 30 mismatch samples of the trim bench in the sign-off run that CI made from a clean clone at commit f49fe2d, kept in `/work/ci/build/signoff/opamp_rrio` (its trim logs were written from 09:25 to 09:30 UTC on 25 December 2026). The commits between f49fe2d and the one of section 1 change documents and the pending list only, so the run covers the same design. The steps are spread as `step_n_mv` and `step_p_mv` over the 10 mismatch samples of the model bench, run inside `make records-trim` by `signoff sim signoff/opamp_rrio.toml model --corner tt --samples 10 -j 3 --out build/records/model_mismatch` from 09:54:08 to 09:57:11 UTC. Those are the model's steps, which equal the transistors' steps of the same sample. The spreads are given in the table below.
+Each part has an untrimmed offset for each pair and an actual step for each DAC, drawn from normal distributions by numpy's `default_rng` with seed 20261225, in the order `vos_n0`, `vos_p0`, `step_n`, `step_p`, 10,000 values each. The offsets are spread as the 30 mismatch samples of the trim bench in the sign-off run of design note 44 (`make signoff` in a checkout of commit 47bd15f), kept in `build/signoff/opamp_rrio`. The steps are spread as `step_n_mv` and `step_p_mv` over the 10 mismatch samples of the model bench, run inside `make records-trim` by `signoff sim signoff/opamp_rrio.toml model --corner tt --samples 10 -j 2 --out build/records/model_mismatch`. Those are the model's steps, which equal the transistors' steps of the same sample. The spreads are given in the table below.
 
 | Quantity | Measured over | Mean (mV) | Sigma (mV) |
 |---|---|---|---|
-| NMOS-pair offset at VDDA, mid code (`untrimmed_n_mv`) | 30 trim-bench samples | -0.2740 | 1.8010 |
-| PMOS-pair offset at 0 V, mid code (`untrimmed_p_mv`) | 30 trim-bench samples | -0.2170 | 1.7778 |
-| NMOS DAC step (`step_n_mv`) | 10 model-bench samples | 0.653463 | 0.008090 |
-| PMOS DAC step (`step_p_mv`) | 10 model-bench samples | 0.647667 | 0.005260 |
+| NMOS-pair offset at VDDA, mid code (`untrimmed_n_mv`) | 30 trim-bench samples | -1.0625 | 2.4924 |
+| PMOS-pair offset at 0 V, mid code (`untrimmed_p_mv`) | 30 trim-bench samples | -0.9937 | 2.1476 |
+| NMOS DAC step (`step_n_mv`) | 10 model-bench samples | 0.648114 | 0.006817 |
+| PMOS DAC step (`step_p_mv`) | 10 model-bench samples | 0.655425 | 0.007337 |
 
-The two untrimmed offsets have a correlation of 0.28 over the 30 samples, which the draw leaves out. Each end is trimmed by its own DAC, and its residual depends on the offset only through the rounding and the distance of the code from mid code, so the correlation has little bearing on the trimmed figures.
+The two untrimmed offsets have a correlation of 0.76 over the 30 samples, because the top mirror and the fold sources add the same offset at both ends, and the draw leaves it out. Each end is trimmed by its own DAC, and its residual depends on the offset only through the rounding and the distance of the code from mid code, so the correlation has little bearing on the trimmed figures.
 
 ### 3.2 Procedure
 
-The model runs with the tt parameter file, in which each part sets `vos_n0`, `vos_p0`, `step_n` and `step_p`. One ngspice session (`benches/records_trim.sp`) loads all parts from a data file and takes the offsets at mid code at VDDA and at 0 V common mode for each part in turn, in the fixture of `benches/model_trim.sp`. The trim routine `trim.codes.find_codes` is called from Python for each part with those two offsets and the nominal steps that the trim bench hands it (0.650963 mV and 0.649895 mV, alike in all 30 samples). A second session takes both offsets again with the codes found. A part whose offset lies outside the trim span would get its code clipped to 0 or 31 and be listed.
+The model runs with the tt parameter file, in which each part sets `vos_n0`, `vos_p0`, `step_n` and `step_p`. One ngspice session (`benches/records_trim.sp`) loads all parts from a data file and takes the offsets at mid code at VDDA and at 0 V common mode for each part in turn, in the fixture of `benches/model_trim.sp`. The trim routine `trim.codes.find_codes` is called from Python for each part with those two offsets and the nominal steps that the trim bench hands it (0.651077 mV and 0.654792 mV, alike in all 30 samples). A second session takes both offsets again with the codes found. A part whose offset lies outside the trim span would get its code clipped to 0 or 31 and be listed.
 
 ### 3.3 Results
 
@@ -52,27 +52,25 @@ The trimmed offset of a part is the larger magnitude of its two ends, and the ta
 |---|---|
 | Parts within 0.5 mV at both ends | 10,000 (yield 100 %) |
 | Median trimmed offset | 0.232 mV |
-| 90th percentile | 0.311 mV |
-| 99th percentile | 0.345 mV |
-| 99.9th percentile | 0.385 mV |
-| Largest | 0.470 mV |
-| Parts above 0.4 mV | 3 |
-| Sigma of the trimmed offset, VDDA end / 0 V end | 0.191 mV / 0.188 mV |
-| Largest untrimmed offset | 6.71 mV |
-| Codes found, NMOS pair / PMOS pair | 6 to 26 / 6 to 26 |
+| 90th percentile | 0.315 mV |
+| 99th percentile | 0.365 mV |
+| 99.9th percentile | 0.426 mV |
+| Largest | 0.486 mV |
+| Sigma of the trimmed offset, VDDA end / 0 V end | 0.190 mV / 0.190 mV |
+| Largest untrimmed offset | 9.87 mV |
 | Parts outside the trim span (codes clipped) | none |
 
-With the nominal steps the trim span runs from -9.76 mV to 10.42 mV at the VDDA end and from -9.75 mV to 10.40 mV at the 0 V end.
+With the nominal steps the trim span runs from -9.77 mV to 10.42 mV at the VDDA end and from -9.82 mV to 10.48 mV at the 0 V end.
 
-The sigma of the trimmed offset at each end is close to that of a uniform rounding error over one step, so the rounding sets the spread and the step mismatch sets the tail. The worst part is described in the table below. Its NMOS offset lies 9.6 nominal steps below zero, so the rounding alone leaves 0.26 mV after ten steps. Its NMOS step is 2.3 sigma above the mean and 0.021 mV above the nominal step, so the ten steps add another 0.21 mV and the trim overshoots by 0.47 mV.
+The sigma of the trimmed offset at each end is close to that of a uniform rounding error over one step, so the rounding sets the spread and the step mismatch sets the tail. The worst part is described in the table below. Its NMOS offset lies 12.5 nominal steps below zero, so the rounding alone leaves 0.32 mV after twelve steps. Its NMOS step is 1.6 sigma below the mean and 0.014 mV below the nominal step, so the twelve steps fall another 0.17 mV short and 0.49 mV is left.
 
 | Figure | NMOS pair, VDDA end | PMOS pair, 0 V end |
 |---|---|---|
-| Part | 6613 | 6613 |
-| Offset at mid code | -6.250 mV | 0.744 mV |
-| Actual step | 0.672024 mV | 0.644299 mV |
-| Code | 26 | 15 |
-| Trimmed offset | 0.470 mV | 0.100 mV |
+| Part | 6920 | 6920 |
+| Offset at mid code | -8.131 mV | 0.696 mV |
+| Actual step | 0.637086 mV | 0.657029 mV |
+| Code | 28 | 15 |
+| Trimmed offset | -0.486 mV | 0.039 mV |
 
 ![Worst offset of each part at mid code and after trim](records_trim.png)
 
@@ -86,13 +84,13 @@ The table below gives the follower error (output less input) at each corner. The
 
 | Corner | Worst error, output 0.2 V to VDDA - 0.2 V | Output at 0 V input | VDDA less output at VDDA input | Span within 1 mV |
 |---|---|---|---|---|
-| tt | 0.063 mV | 46.5 mV | 46.5 mV | 46 mV to VDDA - 46 mV |
-| ss_cold | 0.040 mV | 46.8 mV | 46.8 mV | 47 mV to VDDA - 47 mV |
-| ff_hot | 0.426 mV | 43.4 mV | 43.4 mV | 43 mV to VDDA - 43 mV |
-| sf_hot | 0.134 mV | 49.3 mV | 49.3 mV | 49 mV to VDDA - 49 mV |
-| fs_hot | 0.159 mV | 48.9 mV | 48.9 mV | 49 mV to VDDA - 49 mV |
+| tt | 0.093 mV | 46.6 mV | 46.6 mV | 46 mV to VDDA - 46 mV |
+| ss_cold | 0.056 mV | 46.9 mV | 46.9 mV | 47 mV to VDDA - 47 mV |
+| ff_hot | 0.417 mV | 43.5 mV | 43.5 mV | 43 mV to VDDA - 43 mV |
+| sf_hot | 0.188 mV | 49.3 mV | 49.3 mV | 49 mV to VDDA - 49 mV |
+| fs_hot | 0.244 mV | 49.0 mV | 49.0 mV | 49 mV to VDDA - 49 mV |
 
-Inside the range the error is the mid-code offset, weighted between the two pairs by their share of gm, and the largest error (ff_hot) is close to the NMOS pair's -435 uV with its sign reversed. The output stops where the soft clamps of the model carry the output stage's full current, 13 mV to 19 mV beyond `rail_margin`, which keeps its default of 30 mV because the model bench does not fit it.
+Inside the range the error is the mid-code offset, weighted between the two pairs by their share of gm, and the largest error (ff_hot) is close to the NMOS pair's -436 uV with its sign reversed. The output stops where the soft clamps of the model carry the output stage's full current, 13 mV to 19 mV beyond `rail_margin`, which keeps its default of 30 mV because the model bench does not fit it.
 
 ### 4.2 Open loop
 
@@ -100,23 +98,23 @@ The table below gives the open-loop transfer at each corner and common mode. The
 
 | Corner | Common mode | Gain (dB) | Offset (uV) | Lowest output (mV) | VDDA less highest output (mV) | Input range (uV) |
 |---|---|---|---|---|---|---|
-| tt | 0 V | 105.0 | 12.7 | 46.9 | 46.8 | 16.0 |
-| tt | VDDA/2 | 105.0 | -28.2 | 46.9 | 46.8 | 16.0 |
-| tt | VDDA | 105.2 | -66.7 | 46.9 | 46.8 | 15.5 |
-| ss_cold | 0 V | 103.6 | 13.7 | 47.2 | 47.2 | 17.0 |
-| ss_cold | VDDA/2 | 104.2 | -21.4 | 47.2 | 47.2 | 15.8 |
-| ss_cold | VDDA | 104.2 | -42.4 | 47.2 | 47.2 | 15.8 |
-| ff_hot | 0 V | 100.7 | 34.3 | 43.7 | 43.7 | 29.3 |
-| ff_hot | VDDA/2 | 101.7 | -198.5 | 43.7 | 43.7 | 26.0 |
-| ff_hot | VDDA | 100.2 | -435.2 | 44.2 | 43.7 | 31.0 |
-| sf_hot | 0 V | 101.2 | 19.6 | 49.6 | 49.6 | 22.3 |
-| sf_hot | VDDA/2 | 101.5 | -69.9 | 49.6 | 49.6 | 21.8 |
-| sf_hot | VDDA | 100.9 | -140.1 | 49.6 | 49.6 | 23.3 |
-| fs_hot | 0 V | 99.5 | 24.7 | 49.2 | 49.2 | 27.5 |
-| fs_hot | VDDA/2 | 99.4 | -69.8 | 49.3 | 49.2 | 27.5 |
-| fs_hot | VDDA | 99.1 | -168.1 | 49.3 | 49.2 | 28.3 |
+| tt | 0 V | 100.0 | 17.7 | 47.0 | 47.0 | 29.0 |
+| tt | VDDA/2 | 101.0 | -40.0 | 47.0 | 46.9 | 25.5 |
+| tt | VDDA | 99.9 | -100.5 | 47.0 | 47.0 | 29.0 |
+| ss_cold | 0 V | 97.3 | 22.1 | 47.3 | 47.4 | 35.2 |
+| ss_cold | VDDA/2 | 99.1 | -27.8 | 47.3 | 47.3 | 28.5 |
+| ss_cold | VDDA | 97.8 | -61.6 | 47.4 | 47.3 | 33.2 |
+| ff_hot | 0 V | 96.6 | 35.0 | 43.9 | 43.9 | 47.5 |
+| ff_hot | VDDA/2 | 97.7 | -182.6 | 44.0 | 43.8 | 41.5 |
+| ff_hot | VDDA | 96.1 | -435.9 | 49.6 | 43.8 | 50.2 |
+| sf_hot | 0 V | 96.7 | 24.5 | 49.7 | 49.7 | 38.0 |
+| sf_hot | VDDA/2 | 97.9 | -87.7 | 49.7 | 49.7 | 33.0 |
+| sf_hot | VDDA | 96.0 | -199.7 | 49.8 | 49.7 | 41.0 |
+| fs_hot | 0 V | 95.1 | 28.8 | 49.4 | 49.4 | 45.5 |
+| fs_hot | VDDA/2 | 96.1 | -100.6 | 49.4 | 49.3 | 40.8 |
+| fs_hot | VDDA | 94.2 | -261.4 | 50.8 | 49.4 | 50.5 |
 
-The gain changes by at most 1.5 dB over the common mode at any corner. It follows only the model's gm there, because `r1` is fitted at VDDA/2 alone, so a change of the transistors' gain towards the ends of the range does not show in these records. The offsets at 0 V and VDDA are the parameter files' `vos_p0` and `vos_n0`, and the offset at VDDA/2 lies between them in the ratio of the pair shares.
+The gain changes by at most 1.9 dB over the common mode at any corner. It follows only the model's gm there, because `r1` is fitted at VDDA/2 alone, so a change of the transistors' gain towards the ends of the range does not show in these records. The offsets at 0 V and VDDA are the parameter files' `vos_p0` and `vos_n0`, and the offset at VDDA/2 lies between them in the ratio of the pair shares.
 
 ![Follower error at the five corners and open-loop output at tt](records_transfer.png)
 

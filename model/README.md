@@ -35,20 +35,20 @@ The parameters are taken from these benches as follows.
 | `step_n`, `step_p` | V | `model_trim` | offset between codes 0 and 31 over 31, at each pair's own end |
 | `idd` | A | `model_gm` | supply current at the VDDA/2 operating point of the blocks wired as in the macro |
 
-The NMOS share is taken from the voltage steps across the two pairs' source degenerations, which are of one resistor type and size. The fit weights the relative error of the total gm and the error of the share alike at every point. `c1` holds every capacitance at x outside the Miller branch (0.40 pF at tt, of which the output stage's input gives 0.26 pF), and `cc` holds the small capacitance of node z as well. The wire estimates between blocks in `opamp_rrio` (15 fF at x) are not in the block benches. The trim steps and offsets come from the macro on transistors. They play no part in the unity-gain frequency, and neither does `idd`. `i1_max`, `rail_margin`, `clamp_g` and `clamp_width` keep their defaults.
+The NMOS share is taken from the voltage steps across the two pairs' source degenerations, which are of one resistor type and size. The fit weights the relative error of the total gm and the error of the share alike at every point. `c1` holds every capacitance at x outside the Miller branch (0.40 pF at tt), and `cc` holds the small capacitance of node z as well. The wire estimates between blocks in `opamp_rrio` (15 fF at x) are not in the block benches. The trim steps and offsets come from the macro on transistors. They play no part in the unity-gain frequency, and neither does `idd`. `i1_max`, `rail_margin`, `clamp_g` and `clamp_width` keep their defaults.
 
 Every operating point runs with ngspice's transient fall-back switched off, and the bench fails when one is not solved, when the output lies more than 50 mV from VDDA/2, when the bias reference is outside 2.5 to 40 uA, when a sweep is short or unreadable, when a fitted value is out of range, when a fit of the admittance at x misses the simulated one by more than 10 % rms, or when the corner 1/(2 pi `cc` `rz`) lies outside the fitted band.
 
 ## 3. Agreement
 
-The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode (`benches/model_ac.sp` on both). The specification requires the unity-gain frequencies to agree within 15 %. Because no parameter comes from this loop, all three points are predictions. The table below gives the figures of the model bench in `make test` on a fresh clone of commit 3632121 with an empty HOME (`signoff run signoff/opamp_rrio.toml`), in which `input_core` was simulated from its extracted layout and the other blocks from their schematics.
+The `model` bench compares the model with the transistors in the fixture of `ac_cm`, at 0 V, VDDA/2 and VDDA common mode (`benches/model_ac.sp` on both). The specification requires the unity-gain frequencies to agree within 15 %. Because no parameter comes from this loop, all three points are predictions. The table below gives the figures of the model bench in the sign-off run of design note 44 (`make signoff` in a checkout of commit 47bd15f), in which `input_core` was simulated from its extracted layout and the other blocks from their schematics.
 
 | Corner | UGF at 0 V, model / transistors (MHz) | UGF at VDDA/2 (MHz) | UGF at VDDA (MHz) | `ugf_error_pct` |
 |---|---|---|---|---|
-| tt | 5.519 / 5.562 | 5.604 / 5.606 | 5.676 / 5.630 | 0.82 |
-| ss_cold | 6.650 / 6.687 | 7.240 / 7.212 | 7.233 / 7.118 | 1.62 |
-| ff_hot | 7.778 / 7.648 | 8.743 / 8.711 | 7.537 / 7.106 | 6.07 |
-| sf_hot | 4.328 / 4.378 | 4.514 / 4.493 | 4.208 / 4.173 | 1.13 |
-| fs_hot | 4.439 / 4.474 | 4.472 / 4.460 | 4.287 / 4.295 | 0.78 |
+| tt | 4.451 / 4.499 | 5.058 / 5.063 | 4.422 / 4.489 | 1.49 |
+| ss_cold | 5.088 / 5.176 | 6.269 / 6.076 | 5.389 / 5.451 | 3.17 |
+| ff_hot | 6.003 / 6.040 | 6.859 / 6.836 | 5.655 / 5.703 | 0.83 |
+| sf_hot | 3.528 / 3.582 | 4.070 / 3.944 | 3.248 / 3.288 | 3.21 |
+| fs_hot | 3.664 / 3.708 | 4.133 / 4.103 | 3.295 / 3.343 | 1.46 |
 
-The largest error is at VDDA at ff_hot. There the core's gm falls from 158.7 uS on its plateau to 151.3 uS at VDDA within the last 0.2 V, a droop that the logistic handovers cannot follow, so the fitted gm at VDDA is 4.2 % above the core's. The model's phase margin at VDDA/2 is higher than the transistors' (90.5 degrees against 77.2 degrees at tt), because the folding and mirror poles of the first stage are not modelled. The model's trim steps equal the transistors' to within 0.01 uV (0.651 mV and 0.650 mV at tt).
+The largest errors, 3.2 %, are at VDDA/2 at sf_hot and ss_cold, where the model's UGF is the higher. The fitted gm there agrees with the core's within 0.6 % (`gm_mid_fit_us` against `gm_mid_core_us`), so the difference lies in the loop beyond the gm, and its cause was not traced further. The model's phase margin at VDDA/2 is higher than the transistors' (88.9 degrees against 66.9 degrees at tt), because the folding and mirror poles of the first stage are not modelled. The model's trim steps equal the transistors' (0.651 mV and 0.655 mV at tt).
