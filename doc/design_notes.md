@@ -259,6 +259,8 @@ The ends stay short of mid-supply because of mobility degradation at four times 
 
 `make signoff` ran both configurations in a checkout of commit 47bd15f, whose uncommitted changes were documents only. It took 21 min 18 s on 8 cores beside a `make crossings` run on three of them, and both configurations ended with `SIGNOFF PASS`. The rows closest to their limits were `ugf_flatness` at 18.6 % (`fs_hot`), `core_gm_flatness` at 19.5 % (`ss_cold`), `stage_headroom` at 2.726 V, `supply_current` at 395.7 uA, `ugf_min` at 3.29 MHz (`sf_hot`) and the stretch row `cmrr_trimmed` at 70.5 dB. The phase margin was 57.7 deg at the lowest (`ss_cold`). Over the 31 trim runs every operating point solved, and the trim reference read 0.983 or more of its nominal current. The untrimmed offset reached 5.99 mV over the 30 samples, inside the trim span.
 
+`.ci/run` on a clean clone of commit 7f06994, which adds documents, the pending list and a reworded reason of `stage_headroom` to commit 47bd15f, took 1041 s with an empty HOME and gave every figure of both configurations equal to this run, with the locked limits compared.
+
 ## 45. Lowest UGF at the cold res-high crossing
 
 With Cc at 34 um by 34 um, `make crossings` on commit 7ee6678 read `ugf_min` of 2.98 MHz at `ss_cold_rhigh` (3.0 V, -40 C, res and cap high) against 3 MHz, where the low bias current of the high resistors and the high MIM capacitance meet. Every other row held at every crossing. Cc is now 33.5 um by 33.5 um (about 2.2 pF). A coarse common-mode sweep of `ac_cm` on a copy then read 3.07 MHz there and a phase margin of 57.1 deg at the lowest (`sf_cold_3v6` at 3.0 V). `make crossings` on commit 47bd15f then read 3.06 MHz there and held every row of the specification at every crossing (`doc/crossings.md`, section 5). It also showed that the rows on the pairs hold only at the five sign-off corners. With high resistors at -40 C the tails fall to about 5.6 uA and the pairs reach gm/ID 11.8 /V and 11.9 /V, and with low resistors at 125 C and 3.0 V the tails' V_Dsat lifts the headroom sum to 2.93 V (`ss_hot_3v0`). Both are listed in `signoff/pending`. Holding gm/ID at 10 /V with 5.6 uA would need pairs narrower by about a quarter, which would take the headroom sum at `ss_cold` past 2.75 V, so the remedy is a tail current that does not follow the resistor corner.
