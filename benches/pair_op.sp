@@ -96,9 +96,8 @@ xrpb4 rpb2  csp   0     sky130_fd_pr__res_high_po_5p73 l=9
 * pair is also biased alone at half its tail current. Its body stands at 0 V
 * for the tail node, its source sits above by the degeneration drop scaled to
 * I_T/2, its drain keeps the core's V_DS, and a servo sets the gate. The gate
-* voltage is then the pair's share of the headroom. At 3.0 V and -40 C the
-* PMOS device's channel carries about 7 % less than its drain terminal, and
-* gm/ID is taken on the channel's own current, which reads it slightly high.
+* voltage is then the pair's share of the headroom. The servo must bring the
+* device's own current within 1 % of I_T/2, or no figure is printed.
 fqn   0     qdn   vtn   0.5
 eqn   qgn   0     qdn   qdr   100
 bqsn  qsn   0     v = (v(csna) - v(csn))*0.5*i(vtn)/i(vrna)
@@ -169,11 +168,15 @@ else
     if abs(kcl_n) > 0.05 | abs(kcl_p) > 0.05
       echo "ERROR: the replica currents do not add up at a tail node, no figures"
     else
-      let gmid_n = gm_qn/id_qn
-      let gmid_p = gm_qp/id_qp
-      echo "gmid_n = $&gmid_n"
-      echo "gmid_p = $&gmid_p"
-      echo "headroom_v = $&headroom"
+      if abs(channel_n - 1) > 0.01 | abs(channel_p - 1) > 0.01
+        echo "ERROR: a servo missed I_T/2 in its pair device, no figures"
+      else
+        let gmid_n = gm_qn/id_qn
+        let gmid_p = gm_qp/id_qp
+        echo "gmid_n = $&gmid_n"
+        echo "gmid_p = $&gmid_p"
+        echo "headroom_v = $&headroom"
+      end
     end
   end
 end

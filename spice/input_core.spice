@@ -93,8 +93,9 @@ xmcb  x     vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=36  l=1 ad=10.44 as
 xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58  $ cascode, wide so its Vgs moves little from 10 to 30 uA
 xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58
 
-* Gate area of the top mirror sets its pole at 10 uA, so it is held to
-* 300 um2 and the mismatch share is cut by degeneration instead.
+* The top mirror keeps the W/L of 200/1.5 at 2.25 times the area, because its
+* offset share doubled with the strong-inversion pairs. Its pole at 10 uA then
+* sits nearer the UGF, which the phase margin carries.
 xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.24 V at ff_hot
 xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58
 
