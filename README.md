@@ -129,7 +129,7 @@ The planted faults, each a patch that `signoff` applies to a copy, are listed be
 | `dac_msb_short` | `opamp_rrio` | most significant bit of every DAC array drawn with 15 units | `dac_linearity`, 99.96 % (it also moves the model's fitted steps, design note 31) |
 | `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 90 % to 129 % at the five corners |
 
-In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (23 of 23 rows in 953 s beside the two stretch rows, 4 of 4 faults caught in 223 s). The two runs took 21 min 18 s together on an 8-core machine, beside a crossings run on three of its cores. The 181 Python tests pass. `signoff/pending` holds three items: the UGF flatness aim of 15 %, and the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, where every row of the specification holds. `.ci/run` on a clean clone of commit 7f06994, placed beside the shared folder so that the locked limits were compared, took 1041 s (17 min 21 s) with an empty HOME. It ran the 181 Python tests, ended with `SIGNOFF PASS` on both configurations (23 of 23 rows in 706 s and 4 of 4 faults in 202 s for `opamp_rrio`), printed those three items, and gave every figure of both configurations equal to the run above.
+In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (23 of 23 rows in 953 s beside the two stretch rows, 4 of 4 faults caught in 223 s). The two runs took 21 min 18 s together on an 8-core machine, beside a crossings run on three of its cores. The 181 Python tests pass. `signoff/pending` holds three items: the UGF flatness aim of 15 %, and the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, where every row of the specification holds. `.ci/run` on a clean clone of commit 9545288, placed beside the shared folder so that the locked limits were compared, took 1306 s (21 min 46 s) with an empty HOME, beside a `make` run on another clone. It ran the 181 Python tests, ended with `SIGNOFF PASS` on both configurations (23 of 23 rows in 941 s and 4 of 4 faults in 172 s for `opamp_rrio`), printed those three items, and gave every figure of both configurations equal to the run above. `make` on a fresh clone of the same commit with an empty HOME set up `build/venv`, printed both tt tables with every row met and took 924 s. Commit 2d6a229 adds `pair_op` to that tt table, which was checked by running `pair_op` alone at tt.
 
 ## 5. Documents
 

@@ -259,7 +259,7 @@ The ends stay short of mid-supply because of mobility degradation at four times 
 
 `make signoff` ran both configurations in a checkout of commit 47bd15f, whose uncommitted changes were documents only. It took 21 min 18 s on 8 cores beside a `make crossings` run on three of them, and both configurations ended with `SIGNOFF PASS`. The rows closest to their limits were `ugf_flatness` at 18.6 % (`fs_hot`), `core_gm_flatness` at 19.5 % (`ss_cold`), `stage_headroom` at 2.726 V, `supply_current` at 395.7 uA, `ugf_min` at 3.29 MHz (`sf_hot`) and the stretch row `cmrr_trimmed` at 70.5 dB. The phase margin was 57.7 deg at the lowest (`ss_cold`). Over the 31 trim runs every operating point solved, and the trim reference read 0.983 or more of its nominal current. The untrimmed offset reached 5.99 mV over the 30 samples, inside the trim span.
 
-`.ci/run` on a clean clone of commit 7f06994, which adds documents, the pending list and a reworded reason of `stage_headroom` to commit 47bd15f, took 1041 s with an empty HOME and gave every figure of both configurations equal to this run, with the locked limits compared.
+`.ci/run` on clean clones of commit 7f06994 (1041 s) and of commit 9545288 (1306 s, beside a `make` run), which add documents, the pending list, a reworded reason of `stage_headroom`, a servo check in `pair_op` and comments to commit 47bd15f, gave every figure of both configurations equal to this run, with an empty HOME and the locked limits compared.
 
 ## 45. Lowest UGF at the cold res-high crossing
 
