@@ -7,7 +7,8 @@ CORE_CONFIG   := signoff/input_core.toml
 CROSSINGS     := benches/crossings/crossings.toml
 OFFSET_BUDGET := benches/offset_budget.toml
 PLOTS         := benches/plots.toml
-BENCHES       := ac_cm swing idd follower settle startup no_latch large_step dac_linearity pair_op trim model
+BENCHES       := ac_cm swing idd follower settle startup no_latch large_step dac_linearity pair_op \
+                 output_op control_step drive thd trim model
 CORE_BENCHES  := core_gm
 CORNER        ?= tt
 JOBS          ?= $(shell nproc)
@@ -30,9 +31,9 @@ MODEL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_hot
 RECORDS_JOBS  ?= 3
 
 CROSSING_CORNERS := sf_cold_3v6,fs_cold_3v6,ss_cold_rhigh,ff_hot_3v0,ff_hot_3v0_rhigh,ss_hot_3v0,ff_cold_3v6
-CROSSING_BENCHES := startup no_latch swing follower large_step pair_op ac_cm
+CROSSING_BENCHES := startup no_latch swing follower large_step pair_op output_op control_step drive ac_cm
 
-.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots characteristics \
+.PHONY: all netlists layout layout-plot model gmid blocks crossings offset-budget plots characteristics characterize \
         records-trim records-transfer table-macro table-core test unit signoff pending venv clean
 
 # signoff sim on a configuration, then its table
@@ -101,11 +102,18 @@ crossings: netlists layout
 unit: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, each into its own log, which is printed
+# when both have ended, so the machine stays busy while the short one ends.
 signoff: netlists layout model
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; status=0; pids=""; configs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	  name=$$(basename $$config .toml); configs="$$configs $$name"; \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$configs; do cat build/logs/signoff_$$name.log; done; \
+	exit $$status
 
 # offset share of each matched group at tt, outside CI
 # The bench steps devices by their schematic names, which extraction renumbers.
@@ -156,3 +164,14 @@ test: unit signoff pending
 
 clean:
 	rm -rf build
+
+# datasheet characterization benches and area estimate, outside CI
+CHARACTERIZE         := benches/characterize/characterize.toml
+CHARACTERIZE_BENCHES := noise psrr slew short kickback thd
+CHARACTERIZE_CORNER  ?= tt
+CHARACTERIZE_JOBS    ?= 2
+
+characterize: netlists layout
+	signoff sim $(CHARACTERIZE) $(CHARACTERIZE_BENCHES) --corner $(CHARACTERIZE_CORNER) \
+	  -j $(CHARACTERIZE_JOBS) --out build/characterize
+	$(PYTHON) benches/characterize/area.py --out build/characterize/area.txt

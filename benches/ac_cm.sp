@@ -36,14 +36,15 @@ vwidth width 0     dc 100
 vseedo seedo 0     dc {vdd/2}
 vseedx seedx 0     dc 0
 bseedo out    seedo i = 0.1*(max(v(out,seedo)-0.2,0) + min(v(out,seedo)+0.2,0))
-bseedx xdut.x seedx i = 0.1*(max(v(xdut.x,seedx)-v(width),0) + min(v(xdut.x,seedx)+v(width),0))
+bseedx xdut.xp seedx i = 0.1*(max(v(xdut.xp,seedx)-v(width),0) + min(v(xdut.xp,seedx)+v(width),0))
 
 .nodeset v(out)={vdd/2}
 .option keepopinfo
 
 * Every operating point here failed its direct Newton attempt and ended in
 * gmin stepping, so the attempt is skipped (same figures, about 14 % faster).
-.option noopiter
+* Three gmin steps reach the same point in about 60 % of the time of ten.
+.option noopiter gminsteps=3
 
 * ------------------------------------------------------------------------------
 * Sweep from mid-supply outwards
@@ -105,7 +106,7 @@ while n <= npts
     let solved_v[k] = 1
   end
   let out_v[k] = op1.v(out)
-  let x_v[k] = op1.v(xdut.x)
+  let x_v[k] = op1.v(xdut.xp)
   let seed_now = op1.v(seedx)
   let width_now = op1.v(width)
   if abs(x_v[k] - seed_now) >= width_now

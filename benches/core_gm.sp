@@ -1,24 +1,26 @@
 * core_gm: input core transconductance over the common mode
 * ==============================================================================
-* core_gm.sp: input core gm into x, rail to rail
+* core_gm.sp: input core gm into xp and xn, rail to rail
 * ==============================================================================
 * The blocks around the core are never drawn, so they come from their
 * schematics here as in the macro.
 .include spice/bias.spice
 .include spice/input_bias.spice
+.include spice/trim_reference.spice
 .include spice/output_stage.spice
 
 * ------------------------------------------------------------------------------
 * Blocks as in the macro
 * ------------------------------------------------------------------------------
 * The trim DACs are left out, so sna, snb, spa and spb connect to the core
-* alone.
+* alone, and the trim reference feeds the output stage only.
 vdd    vdda  0     {vdd}
 xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb  bias
-xcore  vdda  0     inp   inn   x     ibn   ibp   refn  refp  vcn   vcp   dn3   dp3
-+      sna   snb   spa   spb   input_core
+xcore  vdda  0     inp   inn   xp    xn    ap    an    ibn   ibp   refn  refp  vcn
++      vcp   dn3   dp3   sna   snb   spa   spb   input_core
 xibias vdda  0     ibnb  ibpb  refn  refp  vcn   vcp   dn3   dp3   input_bias
-xout   vdda  0     x     out   ibo   output_stage
+xtref  vdda  0     0     0     iset  trim_reference
+xout   vdda  0     xp    xn    ap    an    out   ibo   iset  output_stage
 
 * ------------------------------------------------------------------------------
 * Fixture
@@ -37,9 +39,11 @@ cinj   nf    ac    1
 vac    ac    0     dc 0 ac 1
 rsn    nf    inn   1k
 
-* x shorted to ground for AC through the ammeter
-vam    x     xac   0
-cac    xac   0     1
+* xp and xn shorted to ground for AC through their ammeters
+vamp   xp    xacp  0
+cacp   xacp  0     1
+vamn   xn    xacn  0
+cacn   xacn  0     1
 
 * ------------------------------------------------------------------------------
 * Continuation seeds
@@ -47,13 +51,13 @@ cac    xac   0     1
 * Every ac analysis solves its own operating point, and the shifted loop also
 * has railed solutions. Each seed is a dead-zone clamp that carries no current
 * and no small-signal conductance inside its window, so a point solved inside
-* the window sees the circuit alone. The output is held near VDDA/2 and x near
-* the solution of the neighbouring point.
+* the window sees the circuit alone. The output is held near VDDA/2 and xp
+* near the solution of the neighbouring point.
 vwidth width 0     dc 100
 vseedo seedo 0     dc {vdd/2}
 vseedx seedx 0     dc 0
 bseedo out   seedo i = 0.1*(max(v(out,seedo)-0.2,0) + min(v(out,seedo)+0.2,0))
-bseedx x     seedx i = 0.1*(max(v(x,seedx)-v(width),0) + min(v(x,seedx)+v(width),0))
+bseedx xp    seedx i = 0.1*(max(v(xp,seedx)-v(width),0) + min(v(xp,seedx)+v(width),0))
 
 .nodeset v(out)={vdd/2}
 .option keepopinfo
@@ -111,13 +115,13 @@ while n <= npts
     let solved_v[k] = 1
   end
   let out_v[k] = op1.v(out)
-  let x_v[k] = op1.v(x)
+  let x_v[k] = op1.v(xp)
   let seed_now = op1.v(seedx)
   let width_now = op1.v(width)
   if abs(x_v[k] - seed_now) >= width_now
     let held_v[k] = 1
   end
-  let gm_now = mag(i(vam))/mag(v(inp) - v(inn))
+  let gm_now = mag(i(vamp) + i(vamn))/mag(v(inp) - v(inn))
   let gm_v[k] = gm_now
   destroy all
   let n = n + 1
@@ -153,7 +157,7 @@ else
         echo "gm_mid_us = $&gm_mid_us"
         echo "gm_min_us = $&gm_min_us"
       else
-        echo "ERROR: the core delivers no current into x, no figures"
+        echo "ERROR: the core delivers no current into xp and xn, no figures"
       end
     end
   end

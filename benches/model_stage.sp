@@ -3,21 +3,33 @@
 * model_stage.sp: gm2, r2, Cc and Rz of the output stage
 * ==============================================================================
 * benches/model.py runs this deck after the header and the netlist. The
-* output stage is fed by the bias block, whose other outputs are left open.
+* output stage is fed by the bias block and the trim reference, whose other
+* outputs are left open or grounded. Ideal sources stand in for the summing
+* circuit's two branch currents at mid-supply, because the control loop holds
+* the quiescent current whatever the branch carries.
 
 vdd    vdda  0     {vdd}
 xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb  bias
-xout   vdda  0     x     out   ibo   output_stage
+xtref  vdda  0     0     0     iset  trim_reference
+xout   vdda  0     xp    xn    ap    an    out   ibo   iset  output_stage
+
+* summing-circuit branches
+itop   vdda  xp    dc 25u
+ibot   xn    0     dc 25u
+vap    ap    0     dc {vdd-1.25}
+imbot  an    0     dc 25u
 
 * ------------------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------------------
 vmid   mid   0     {vdd/2}
 
-* x servo, which holds the output at VDDA/2 for DC and opens for AC
+* gate servo, which holds the output at VDDA/2 for DC and opens for AC, and
+* one drive for both gates, which move together in the amplifier
 eservo xs    mid   out   mid   1000
-lservo xs    x     1g
-cx     x     xac   1
+lservo xs    xp    1g
+cxp    xp    xac   1
+cxn    xn    xac   1
 vxac   xac   0     dc 0 ac 1
 
 * output held for AC through the ammeter
@@ -41,7 +53,7 @@ let out_shift = vector(2)
 let bias_ua = vector(2)
 
 * ------------------------------------------------------------------------------
-* x driven, output held
+* gates driven, output held
 * ------------------------------------------------------------------------------
 ac dec 10 1k 1g
 if length(op1.v(out)) > 0
@@ -49,14 +61,14 @@ if length(op1.v(out)) > 0
 end
 let out_shift[0] = 1000*(op1.v(out) - vsup/2)
 let bias_ua[0] = 1e6*op1.@m.xbias.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let y_x = -i(vxac)/v(x)
-let y_out = i(vam)/v(x)
+let y_x = -i(vxac)/v(xp)
+let y_out = i(vam)/v(xp)
 wrdata stage_x.txt y_x
 wrdata stage_forward.txt y_out
 destroy all
 
 * ------------------------------------------------------------------------------
-* Output driven, x held
+* Output driven, gates held
 * ------------------------------------------------------------------------------
 alter vxac acmag = 0
 alter voac acmag = 1

@@ -55,7 +55,7 @@ xrn1  dn1   cinp  csna  csn   sky130_fd_pr__nfet_g5v0d10v5 w=3.4  l=8.2 ad=0.986
 xrn2  dn2   cinn  csnb  csn   sky130_fd_pr__nfet_g5v0d10v5 w=3.4  l=8.2 ad=0.986 as=0.986 pd=7.38  ps=7.38  m=4
 xrsn  dsn   crefn csn   csn   sky130_fd_pr__nfet_g5v0d10v5 w=7    l=2   ad=2.03  as=2.03  pd=14.58 ps=14.58 m=8
 xrtn  dtn   cibn  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
-xrmn  dmn   cdn3  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
+xrmn  dmn   cdn3  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=4.665 l=2  ad=1.353 as=1.353 pd=9.91  ps=9.91  m=2
 vrna  csna  rna   0
 vrnb  csnb  rnb   0
 xrna1 rna   rna2  0     sky130_fd_pr__res_high_po_5p73 l=9
@@ -77,7 +77,7 @@ xrp1  dp1   cinp  cspa  csp   sky130_fd_pr__pfet_g5v0d10v5 w=8.25  l=7 ad=2.393 
 xrp2  dp2   cinn  cspb  csp   sky130_fd_pr__pfet_g5v0d10v5 w=8.25  l=7 ad=2.393 as=2.393 pd=17.08 ps=17.08 m=4
 xrsp  dsp   crefp csp   csp   sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=2   ad=3.625 as=3.625 pd=25.58 ps=25.58 m=8
 xrtp  dtp   cibp  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
-xrmp  dmp   cdp3  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xrmp  dmp   cdp3  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=11.665 l=2 ad=3.383 as=3.383 pd=23.91 ps=23.91 m=4
 vrpa  rpa   cspa  0
 vrpb  rpb   cspb  0
 xrpa1 rpa   rpa2  0     sky130_fd_pr__res_high_po_5p73 l=9

@@ -5,7 +5,7 @@ BOARAIL opamp_rrio: design review record
 1. Findings
 ===========
 
-The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The findings F1 to F10 were raised on the first cut of the whole circuit, run at the five corners and at seven crossings. G1 to G3 were raised on the evidence of the signed-off build, with its core drawn, and H5 in the review of the plan's later work. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
+The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The findings F1 to F10 were raised on the first cut of the whole circuit, run at the five corners and at seven crossings. G1 to G4 were raised on the evidence of the signed-off build, with its core drawn, and H2 and H5 in the review of the plan's later work. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,16 @@ The plan of the amplifier was reviewed against the specification before design w
      - Serious
      - The fall-back is off, every point prints whether it solved, its output shift and the trim reference's current over its nominal value, and ``benches/trim.py`` prints no figure when a point is missing, unsolved, more than 50 mV off or outside 0.9 to 1.1 of the reference. It prints ``op_failed`` and ``tref_ratio_min``. Every ``meas`` is preset and no figure is floored. ``idd`` and every other deck that reads an operating point or a measure follow the same pattern (design notes, section 34).
      - Tests of the wrapper on two recorded sessions in ``tests/cases/trim_bench`` (a failed point, and a point reached by the fall-back with the reference at 0.262 of its current), both refused. In ``make test`` on a fresh clone of commit 3632121, ``op_failed`` read 0 in all 31 trim runs and ``tref_ratio_min`` 0.984 at the lowest.
+   * - G4
+     - The datasheet lacked the figures that microcontroller users compare: noise density, supply rejection, slew rate, short-circuit current, recovery from an ADC sampling capacitor, power-down and the macro's area.
+     - Minor
+     - Characterization benches in ``benches/characterize/``, plain decks run by ``make characterize`` outside CI, with an area estimate from ``benches/characterize/area.py``. ``doc/characterization.md`` gives every figure for the class-A stage and for the class-AB stage that replaced it, each with its run, and the datasheet states them. The follower distortion became a sign-off row (``follower_thd``). There is no power-down pin yet, so the datasheet states no off current.
+     - ``doc/characterization.md`` and the datasheet's section 6, each figure naming its run.
+   * - H2
+     - The class-AB gates sit inside the summing circuit's stacks at ``ff_hot``: with the output devices near threshold, xn idles about 0.69 V above ground and xp 0.75 V below VDDA, and the output branch's bottom cascode read V_DS - V_Dsat = -0.17 V there, with ``dc_gain`` at 30.5 dB.
+     - Serious
+     - Fold sources 216/2 over 3 kOhm a side (half the degeneration drop, four times the area), wider output-branch cascodes (72/1 and 180/1), cascode bias stacks that hold the fold source and the top mirror just clear of triode, and output devices at L = 0.8 um for the second stage's gain. The control holds the idle device at about 0.85 of its quiescent current while the other drives (design notes, section 49).
+     - Project rows ``output_cascode_margin`` (every corner) and ``output_cascode_margin_3v0`` (3.0 V ``ff_hot``) from ``benches/output_op.sp``, which reads the cascodes from replicas of the drawn fingers with the follower output at 0.15 V and at VDDA - 0.15 V, and ``dc_gain`` at every corner on the extracted core.
    * - H5
      - With the pair gm about halved, the summing circuit's offset shares double, and the untrimmed sigma would pass 2.6 mV at VDDA, beyond what keeps the worst of 30 samples inside the trim span's shorter side of 9.75 mV.
      - Serious

@@ -391,13 +391,13 @@ def draw_ring(canvas, outer, kind):
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-PORTS = ["vdda", "vssa", "inp", "inn", "x", "ibn", "ibp", "refn", "refp", "vcn", "vcp",
+PORTS = ["vdda", "vssa", "inp", "inn", "xp", "xn", "ap", "an", "ibn", "ibp", "refn", "refp", "vcn", "vcp",
          "dn3", "dp3", "sna", "snb", "spa", "spb"]
 
 # Bus order, left to right. Supplies stand between the inputs and x.
 BUS_ORDER = ["inp", "inn", "vssa", "refn", "refp", "sna", "snb", "spa", "spb", "sn", "sp",
              "dn3", "dp3", "ibn", "ibp", "gf", "sgf1", "fna", "fnb", "fpa", "fpb", "vcn", "vcp",
-             "ta", "tb", "sfa", "sfb", "a", "vdda", "x"]
+             "ta", "tb", "sfa", "sfb", "an", "ap", "vdda", "xp", "xn"]
 
 
 def n(w, l, nf, d, g, s):
@@ -435,17 +435,17 @@ def groups():
     # NMOS tail mirror (unit in the middle of its three copies), tail and
     # reference, fold sources around their reference, cascodes
     nmu = n(4, 2, 1, "dn3", "dn3", "vssa")
-    nmc = n(4, 2, 1, "sn", "dn3", "vssa")
+    nmc = n(4.665, 2, 1, "sn", "dn3", "vssa")
     nr = n(4, 2, 1, "ibn", "ibn", "vssa")
     nt = n(4, 2, 1, "sn", "ibn", "vssa")
     n4 = n(4, 2, 1, "vssa", "vssa", "vssa")
-    fa = n(15, 2, 2, "fna", "gf", "sfa")
-    fb = n(15, 2, 2, "fnb", "gf", "sfb")
-    fr = n(10, 2, 1, "gf", "gf", "sgf1")
-    fd = n(15, 2, 2, "vssa", "vssa", "vssa")
-    ca = n(9, 1, 2, "a", "vcn", "fna")
-    cb = n(9, 1, 2, "x", "vcn", "fnb")
-    cd = n(9, 1, 2, "vssa", "vssa", "vssa")
+    fa = n(12, 2, 9, "fna", "gf", "sfa")
+    fb = n(12, 2, 9, "fnb", "gf", "sfb")
+    fr = n(12, 2, 3, "gf", "gf", "sgf1")
+    fd = n(12, 2, 2, "vssa", "vssa", "vssa")
+    ca = n(12, 1, 3, "an", "vcn", "fna")
+    cb = n(12, 1, 3, "xn", "vcn", "fnb")
+    cd = n(12, 1, 2, "vssa", "vssa", "vssa")
     n_sub = Group("n_sub", "p", "vssa", [
         [n4, nmc, nmc, nmc, nmu, nmu, nmc, nmc, nmc, n4],
         [n4, nr, nt, nt, nr, n4],
@@ -454,16 +454,16 @@ def groups():
 
     # PMOS tail mirror, references, cascodes and the top mirror
     pmu = p(10, 2, 2, "dp3", "dp3", "vdda")
-    pmc = p(10, 2, 2, "sp", "dp3", "vdda")
+    pmc = p(11.665, 2, 2, "sp", "dp3", "vdda")
     pr = p(10, 2, 2, "ibp", "ibp", "vdda")
     pt = p(10, 2, 2, "sp", "ibp", "vdda")
     pf = p(10, 2, 2, "gf", "ibp", "vdda")
     p10 = p(10, 2, 2, "vdda", "vdda", "vdda")
-    tca = p(11.25, 1, 4, "a", "vcp", "fpa")
-    tcb = p(11.25, 1, 4, "x", "vcp", "fpb")
-    tcd = p(11.25, 1, 4, "vdda", "vdda", "vdda")
-    ta = p(18.75, 2.25, 4, "fpa", "a", "ta")
-    tb = p(18.75, 2.25, 4, "fpb", "a", "tb")
+    tca = p(15, 1, 6, "ap", "vcp", "fpa")
+    tcb = p(15, 1, 6, "xp", "vcp", "fpb")
+    tcd = p(15, 1, 2, "vdda", "vdda", "vdda")
+    ta = p(18.75, 2.25, 4, "fpa", "ap", "ta")
+    tb = p(18.75, 2.25, 4, "fpb", "ap", "tb")
     td = p(18.75, 2.25, 4, "vdda", "vdda", "vdda")
     p_sub = Group("p_sub", "n", "vdda", [
         [p10, pmc, pmc, pmc, pmu, pmu, pmc, pmc, pmc, p10],
@@ -478,11 +478,11 @@ def groups():
         return [Resistor(9, a, a2), Resistor(9, b, b2), Resistor(9, b, b2),
                 Resistor(9, a, a2), Resistor(9, common, a2), Resistor(9, common, b2),
                 Resistor(9, common, b2), Resistor(9, common, a2)]
-    fold = [Resistor(52, "sfa", "sfa2"), Resistor(52, "sfb", "sfb2"),
-            Resistor(52, "vssa", "sfb2"), Resistor(52, "vssa", "sfa2")]
-    fold_ref = [Resistor(52, "sgf1", "sgf2"), Resistor(52, "sgf3", "sgf2"),
-                Resistor(52, "sgf3", "sgf4"), Resistor(52, "sgf5", "sgf4"),
-                Resistor(52, "sgf5", "sgf6"), Resistor(52, "vssa", "sgf6")]
+    fold = [Resistor(26, "sfa", "sfa2"), Resistor(26, "sfb", "sfb2"),
+            Resistor(26, "vssa", "sfb2"), Resistor(26, "vssa", "sfa2")]
+    fold_ref = [Resistor(26, "sgf1", "sgf2"), Resistor(26, "sgf3", "sgf2"),
+                Resistor(26, "sgf3", "sgf4"), Resistor(26, "sgf5", "sgf4"),
+                Resistor(26, "sgf5", "sgf6"), Resistor(26, "vssa", "sgf6")]
     top = [Resistor(110, "ta", "vdda"), Resistor(110, "tb", "vdda"),
            Resistor(110, "tb", "vdda"), Resistor(110, "ta", "vdda")]
     resistors = Group("resistors", "p", "vssa", [

@@ -1,7 +1,8 @@
 * ==============================================================================
 * bias.spice: beta-multiplier bias with start-up
 * ==============================================================================
-* Output currents are 10 uA each at tt, and 5 uA for the input bias. ibn_in,
+* Output currents are 10 uA each at tt, 5 uA for the input bias and 2.5 uA
+* for the output stage. ibn_in,
 * ibnb_in and ibo_out source current into a diode of the block they feed,
 * ibp_in and ibpb_in sink current from one.
 
@@ -24,7 +25,7 @@ xms3  pb2   su    nb    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1 ad=0.29 as=0
 
 * outputs
 xmo1  ibn_in  pb2 vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 1:1 of m4, input-core NMOS reference
-xmo2  ibo_out pb2 vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 1:1 of m4, output-stage reference
+xmo2  ibo_out pb2 vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=5  l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1:4 of m4, output-stage reference
 xmo3  ibp_in  nb  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1:1 of m1, input-core PMOS reference
 xmo4  ibnb_in pb2 vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 1:2 of m4, input-bias NMOS reference
 xmo5  ibpb_in nb  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1:2 of m1, input-bias PMOS reference

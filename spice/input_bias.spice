@@ -27,12 +27,14 @@ xrrp  rps   vdda  vssa  sky130_fd_pr__res_high_po w=0.35 l=32   $ sets the tail 
 * Supply guard
 * ------------------------------------------------------------------------------
 * Below the trip point the PMOS-pair switch gate is pulled to vdda, so the
-* two 1:3 mirrors never form a loop during a supply ramp.
-xmg1  g1    g1    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=25  l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ |Vgs| replica
-xmg2  g1    g1    g2    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=14  l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ Vgs replica
-xrg   g2    vssa  vssa  sky130_fd_pr__res_high_po w=1 l=300   $ trip margin above Vgs,n + |Vgs,p|
-xmg3  gd    g1    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=25  l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ copies the string current
-xmg4  gd    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 2.5 uA threshold
+* two 1:3 mirrors never form a loop during a supply ramp. The string runs at
+* about 3 uA, a quarter of its first value, with its replicas, copy and
+* threshold scaled alike, so that its trip holds.
+xmg1  g1    g1    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ |Vgs| replica
+xmg2  g1    g1    g2    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=2  ad=1.02 as=1.02 pd=7.58  ps=7.58   $ Vgs replica
+xrg   g2    vssa  vssa  sky130_fd_pr__res_high_po w=0.35 l=420 $ trip margin above Vgs,n + |Vgs,p|
+xmg3  gd    g1    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ copies the string current
+xmg4  gd    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.63 uA threshold
 xmg5  refp  gd    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ overrides the 2.5 uA reference sink
 
 * cross inhibit
@@ -46,17 +48,17 @@ xmi   refp  dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=
 * Cascode bias
 * ------------------------------------------------------------------------------
 * Each stack repeats the drop of a fold degeneration in a resistor of the same
-* kind, then holds the fold source about one overdrive clear of triode. The
-* top fold node sits 0.60 V below VDDA at ff_hot, inside the NMOS-pair drain
-* headroom at the VDDA end.
-xmvn1 vcn   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 5 uA
+* kind, then holds the fold source and the top mirror just clear of triode,
+* because the output-branch cascodes must fit under the class-AB gates, which
+* sit near one threshold from their rails at ff_hot.
+xmvn1 vcn   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=2 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 2.5 uA
 xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=9   l=1 ad=2.61  as=2.61  pd=18.58 ps=18.58  $ cascode replica at 20 uA density, mid of its 10 to 30 uA
-xmvn3 nvb   vcn   nvr   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58  ps=5.58   $ triode, fold source Vds 0.3 V at ff_hot
-xrvn  nvr   vssa  vssa  sky130_fd_pr__res_high_po_0p69 l=75.4                                         $ 36 kOhm, six times the fold degeneration at 1/6 of its current
-xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 5 uA
+xmvn3 nvb   vcn   nvr   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 ad=0.653 as=0.653 pd=5.08 ps=5.08  $ triode, fold source Vds V_Dsat + 0.1 V at ff_hot
+xrvn  nvr   vssa  vssa  sky130_fd_pr__res_high_po_0p69 l=75.4                                         $ 36 kOhm, twelve times the fold degeneration at 1/12 of its current
+xmvp1 vcp   ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2.5 uA
 xmvp2 vcp   vcp   pvb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ cascode replica at 20 uA density, mid of its 10 to 30 uA
-xmvp3 pvb   vcp   pvr   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ triode, top mirror Vds 0.28 V at ff_hot
-xrvp  pvr   vdda  vssa  sky130_fd_pr__res_high_po_0p69 l=65.8                                         $ 32 kOhm, ten times the mirror degeneration at 1/10 of its 50 uA
+xmvp3 pvb   vcp   pvr   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.75 l=2 ad=1.378 as=1.378 pd=10.08 ps=10.08 $ triode, top mirror Vds just above V_Dsat at VDDA, ff_hot
+xrvp  pvr   vdda  vssa  sky130_fd_pr__res_high_po_0p69 l=131.6                                        $ 64 kOhm, twenty times the mirror degeneration at 1/20 of its 50 uA
 
 * ------------------------------------------------------------------------------
 * Wire estimates

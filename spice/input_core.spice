@@ -6,7 +6,7 @@
 * n-well) with the body at their common source. sna, snb, spa and spb are the
 * degenerated pair sources, where the trim DACs inject.
 
-.subckt input_core vdda vssa inp inn x ibn ibp refn refp vcn vcp dn3 dp3
+.subckt input_core vdda vssa inp inn xp xn ap an ibn ibp refn refp vcn vcp dn3 dp3
 + sna snb spa spb
 
 * ------------------------------------------------------------------------------
@@ -23,9 +23,9 @@ xmn2  fpa   inn   snb   sn    sky130_fd_pr__nfet_g5v0d10v5 w=13.6 l=8.2 ad=3.944
 xmsn  dp3   refn  sn    sn    sky130_fd_pr__nfet_g5v0d10v5 w=56  l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ switch, at the density of its reference
 xmtn  sn    ibn   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ tail I_T = 10 uA
 xmdn  dn3   dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 1:3 mirror, unit at I_T
-xmn3a sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmn3b sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn3a sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=9.33 l=2 ad=2.706 as=2.706 pd=19.24  ps=19.24  $ 1.17 units each, 3.5 I_T in all, for the end gm at -40 C
+xmn3b sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=9.33 l=2 ad=2.706 as=2.706 pd=19.24  ps=19.24
+xmn3c sn    dn3   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=9.33 l=2 ad=2.706 as=2.706 pd=19.24  ps=19.24
 
 * pair degeneration
 * Each side is two parallel cells in series with two more, about 0.6 kOhm.
@@ -49,9 +49,9 @@ xmp2  fna   inn   spb   sp    sky130_fd_pr__pfet_g5v0d10v5 w=33   l=7 ad=9.57 as
 xmsp  dn3   refp  sp    sp    sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29    as=29    pd=200.58 ps=200.58  $ switch, at the density of its reference
 xmtp  sp    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ tail I_T = 10 uA
 xmdp  dp3   dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 1:3 mirror, unit at I_T
-xmp3a sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
-xmp3b sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
-xmp3c sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58
+xmp3a sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=46.66 l=2 ad=13.53 as=13.53 pd=93.9   ps=93.9    $ 1.17 units each, as on the NMOS side
+xmp3b sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=46.66 l=2 ad=13.53 as=13.53 pd=93.9   ps=93.9 
+xmp3c sp    dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=46.66 l=2 ad=13.53 as=13.53 pd=93.9   ps=93.9 
 
 * pair degeneration, arranged as on the NMOS side
 xrpa1 spa   spa2  vssa  sky130_fd_pr__res_high_po_5p73 l=9  $ equal to the NMOS side
@@ -66,38 +66,38 @@ xrpa4 spa2  sp    vssa  sky130_fd_pr__res_high_po_5p73 l=9
 * ------------------------------------------------------------------------------
 * Bottom fold sources
 * ------------------------------------------------------------------------------
-xmfa  fna   gf    sfa   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=60  l=2 ad=17.4  as=17.4  pd=120.58 ps=120.58  $ 30 uA = 2 I_T + 10 uA, wide for a low Vdsat under 6 kOhm
-xmfb  fnb   gf    sfb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=60  l=2 ad=17.4  as=17.4  pd=120.58 ps=120.58
+xmfa  fna   gf    sfa   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=216 l=2 ad=62.64 as=62.64 pd=432.58 ps=432.58  $ 30 uA = 2 I_T + 10 uA, 432 um2 so that 3 kOhm holds the offset share, Vdsat 0.12 V at ff_hot
+xmfb  fnb   gf    sfb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=216 l=2 ad=62.64 as=62.64 pd=432.58 ps=432.58
 
-* fold degeneration, 6.0 kOhm a side as two cells in series, placed A1 B1 B2 A2
-xrfa1 sfa   sfa2  vssa  sky130_fd_pr__res_high_po_5p73 l=52  $ 0.18 V at tt, cuts the fold gm to a third
-xrfb1 sfb   sfb2  vssa  sky130_fd_pr__res_high_po_5p73 l=52
-xrfb2 sfb2  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=52
-xrfa2 sfa2  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+* fold degeneration, 3.0 kOhm a side as two cells in series, placed A1 B1 B2 A2
+xrfa1 sfa   sfa2  vssa  sky130_fd_pr__res_high_po_5p73 l=26  $ 0.09 V at tt, half the drop of the class-A design for the bottom stack
+xrfb1 sfb   sfb2  vssa  sky130_fd_pr__res_high_po_5p73 l=26
+xrfb2 sfb2  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=26
+xrfa2 sfa2  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=26
 
 * fold reference
 xmpf  gf    ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 10 uA fold reference
-xmnf  gf    gf    sgf1  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2 ad=5.8   as=5.8   pd=40.58  ps=40.58   $ 1/3 of a fold source
-xrnf1 sgf1  sgf2  vssa  sky130_fd_pr__res_high_po_5p73 l=52  $ six fold cells, three times the fold degeneration
-xrnf2 sgf2  sgf3  vssa  sky130_fd_pr__res_high_po_5p73 l=52
-xrnf3 sgf3  sgf4  vssa  sky130_fd_pr__res_high_po_5p73 l=52
-xrnf4 sgf4  sgf5  vssa  sky130_fd_pr__res_high_po_5p73 l=52
-xrnf5 sgf5  sgf6  vssa  sky130_fd_pr__res_high_po_5p73 l=52
-xrnf6 sgf6  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=52
+xmnf  gf    gf    sgf1  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=72  l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ 1/3 of a fold source
+xrnf1 sgf1  sgf2  vssa  sky130_fd_pr__res_high_po_5p73 l=26  $ six fold cells, three times the fold degeneration
+xrnf2 sgf2  sgf3  vssa  sky130_fd_pr__res_high_po_5p73 l=26
+xrnf3 sgf3  sgf4  vssa  sky130_fd_pr__res_high_po_5p73 l=26
+xrnf4 sgf4  sgf5  vssa  sky130_fd_pr__res_high_po_5p73 l=26
+xrnf5 sgf5  sgf6  vssa  sky130_fd_pr__res_high_po_5p73 l=26
+xrnf6 sgf6  vssa  vssa  sky130_fd_pr__res_high_po_5p73 l=26
 
 * ------------------------------------------------------------------------------
 * Cascodes and top mirror
 * ------------------------------------------------------------------------------
-xmca  a     vcn   fna   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=36  l=1 ad=10.44 as=10.44 pd=72.58  ps=72.58   $ cascode, wide so its Vgs moves little from 10 to 30 uA
-xmcb  x     vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=36  l=1 ad=10.44 as=10.44 pd=72.58  ps=72.58
-xmtca a     vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58  $ cascode, wide so its Vgs moves little from 10 to 30 uA
-xmtcb x     vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=90  l=1 ad=26.1  as=26.1  pd=180.58 ps=180.58
+xmca  an    vcn   fna   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=72  l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ cascode, Vdsat 0.14 V at 65 uA, ff_hot
+xmcb  xn    vcn   fnb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=72  l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xmtca ap    vcp   fpa   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1 ad=52.2  as=52.2  pd=360.58 ps=360.58  $ cascode, Vdsat 0.18 V at 65 uA, ff_hot
+xmtcb xp    vcp   fpb   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=180 l=1 ad=52.2  as=52.2  pd=360.58 ps=360.58
 
 * The top mirror keeps the W/L of 200/1.5 at 2.25 times the area, because its
 * offset share doubled with the strong-inversion pairs. Its pole at 10 uA then
 * sits nearer the UGF, which the phase margin carries.
-xmta  fpa   a     ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.24 V at ff_hot
-xmtb  fpb   a     tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58
+xmta  fpa   ap    ta    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58  $ 10 to 50 uA over the common mode at tt, Vdsat 0.24 V at ff_hot
+xmtb  fpb   ap    tb    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2.25 ad=87  as=87    pd=600.58 ps=600.58
 
 * mirror degeneration, 3.2 kOhm a side as two parallel cells, placed A1 B1 B2 A2
 xrta1 ta    vdda  vssa  sky130_fd_pr__res_high_po_5p73 l=110 $ 0.32 V at 113 uA, ff_hot, what the NMOS-pair drain leaves

@@ -5,15 +5,15 @@
 .subckt opamp_rrio vdda vssa inp inn out trimp4 trimp3 trimp2 trimp1 trimp0
 + trimn4 trimn3 trimn2 trimn1 trimn0
 xbias  vdda vssa ibn ibp ibo ibnb ibpb bias
-xcore  vdda vssa inp inn x ibn ibp refn refp vcn vcp dn3 dp3 sna snb spa spb
+xcore  vdda vssa inp inn xp xn ap an ibn ibp refn refp vcn vcp dn3 dp3 sna snb spa spb
 + input_core
 xibias vdda vssa ibnb ibpb refn refp vcn vcp dn3 dp3 input_bias
-xtref  vdda vssa itrimn itrimp trim_reference
+xtref  vdda vssa itrimn itrimp iset trim_reference
 * outa of each DAC takes the coded sink on the inn side, so the measured
 * offset rises with the code
 xdacn  vdda vssa itrimn snb sna trimn4 trimn3 trimn2 trimn1 trimn0 trim_dac_n
 xdacp  vdda vssa itrimp spb spa trimp4 trimp3 trimp2 trimp1 trimp0 trim_dac_p
-xout   vdda vssa x out ibo output_stage
+xout   vdda vssa xp xn ap an out ibo iset output_stage
 
 * wire estimates between blocks
 cw1    ibn    vssa  20f
@@ -21,7 +21,9 @@ cw2    ibp    vssa  20f
 cw3    ibo    vssa  20f
 cw4    itrimn vssa  15f
 cw5    itrimp vssa  15f
-cw6    x      vssa  15f
+cw6    xp     vssa  15f
+cw15   xn     vssa  15f
+cw16   iset   vssa  15f
 cw7    ibnb   vssa  20f
 cw8    ibpb   vssa  20f
 cw9    refn   vssa  10f

@@ -1,34 +1,92 @@
 * ==============================================================================
-* output_stage.spice: class-A output stage with RC Miller compensation
+* output_stage.spice: class-AB output stage with feedback bias control
 * ==============================================================================
-* ibo sources 10 uA into the sink reference.
+* ibo sources 2.5 uA from the bias and iset 0.8 uA from the trim reference.
+* xp and xn are the summing circuit's output branch, ap and an its mirror
+* branch.
 
-.subckt output_stage vdda vssa x out ibo
+.subckt output_stage vdda vssa xp xn ap an out ibo iset
 
-* driver
-xmo   out   x     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ gm2 ~ 1.2 mS at 110 uA, L = 1 for gain
+* ------------------------------------------------------------------------------
+* Output devices and sense copies
+* ------------------------------------------------------------------------------
+xmpo  out   xp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=140.8 l=0.8 ad=40.83 as=40.83 pd=282.18 ps=282.18  $ 1 mA within 0.25 V of VDDA at sf_hot, L = 0.8 for the gain at ff_hot
+xmno  out   xn    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=56.32 l=0.8 ad=16.33 as=16.33 pd=113.22 ps=113.22  $ 1 mA within 0.25 V of VSSA at fs_hot
+xmps  isp   xp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=7.04 l=0.8 ad=2.042 as=2.042 pd=15.06  ps=15.06   $ 1/20
+xmns  vn    xn    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.817 as=0.817 pd=6.21  ps=6.21    $ 1/20
 
-* sink, 11 units of 10 uA
-xmnd  ibo   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2.5 uA/um, Vdsat ~ 0.2 V
-xms1  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 110 uA, three times the load current at a rail
-xms2  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms4  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms5  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms6  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms7  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms8  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms9  out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms10 out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms11 out   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ------------------------------------------------------------------------------
+* Sense currents and set point as VDDA-referred gate voltages
+* ------------------------------------------------------------------------------
+xmdn  vn    vn    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmdm  isp   isp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmmm  vp    isp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmdp  vp    vp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmdr  vr    vr    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* compensation
-xrz   x     z     vssa  sky130_fd_pr__res_high_po w=1 l=15                               $ Rz ~ (1 + CL/Cc)/gm2, left-half-plane zero
-xcc   z     out   sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5                         $ Cc ~ 2.2 pF, UGF ~ 5 MHz at tt with the strong-inversion pair gm, 3 MHz at the cold res-high crossing
+* The set point is 1.1 uA from the temperature-flat trim reference and
+* 0.73 uA from the bias. A flat set point alone left gm2 behind the input gm
+* at ff_hot and cost the phase margin there, and the bias alone gave 1.9 times
+* the tt quiescent current.
+xmsd  iset  iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmsr1 vr    iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.4  l=2   ad=0.406 as=0.406 pd=3.38   ps=3.38
+xmsr2 vr    ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.58 l=2   ad=0.168 as=0.168 pd=1.74   ps=1.74
+
+* ------------------------------------------------------------------------------
+* Minimum selector and control amplifier
+* ------------------------------------------------------------------------------
+* The smaller sense current gives the higher gate, which takes the selector
+* half of the tail, so the loop holds the smaller of push and pull. The
+* reference half is two units against the two selector gates, which puts the
+* quiescent current at about 20 times the set point. While one device drives,
+* the other stays near 0.85 of its quiescent current.
+xmsp  o     vp    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmsn  o     vn    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmra  r     vr    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmrb  r     vr    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmla  r     r     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmlb  o     r     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmt   tl    ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 2.5 uA
+xcco  o     vdda  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF, monotone recovery after a set-point step (0.5 pF rang by 27 %)
+
+* Both gate stacks carry the control current, so the loop moves both
+* floating gates. With the PMOS gate fixed, a branch current above the
+* floating PMOS share held xp down and the PMOS output at 150 uA.
+xmc   vgn   o     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmanr vgn   vgn   gs    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.2  l=1   ad=0.348 as=0.348 pd=2.98   ps=2.98    $ floating NMOS at 1/8
+xmnr  gs    gs    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.817 as=0.817 pd=6.21  ps=6.21    $ output NMOS at 1/20
+xmcs  vgp   gs    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.817 as=0.817 pd=6.21  ps=6.21 
+xmpr  gsp   gsp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=7.04 l=0.8 ad=2.042 as=2.042 pd=15.06  ps=15.06   $ output PMOS at 1/20
+xmapr vgp   vgp   gsp   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=15   l=1   ad=4.35  as=4.35  pd=30.58  ps=30.58   $ floating PMOS at 1/2, a small share of the smallest branch current
+
+* stage reference
+xmnd  ibo   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ------------------------------------------------------------------------------
+* Floating class-AB control, output branch and mirror branch
+* ------------------------------------------------------------------------------
+* The mirror branch carries the same floating pair, so both bottom cascodes
+* and both top cascodes see alike drain voltages.
+xmap  xn    vgp   xp    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=1   ad=8.7   as=8.7   pd=60.58  ps=60.58
+xman  xp    vgn   xn    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmap2 an    vgp   ap    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=1   ad=8.7   as=8.7   pd=60.58  ps=60.58
+xman2 ap    vgn   an    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
+
+* ------------------------------------------------------------------------------
+* Miller compensation from both gates
+* ------------------------------------------------------------------------------
+* The two branches act as one of 2.5 pF with Rz/2 while xp and xn move
+* together.
+xrzp  xp    zp    vssa  sky130_fd_pr__res_high_po w=1 l=45                                           $ 15 kOhm, left-half-plane zero near 1.5 times the UGF at ff_hot
+xccp  zp    out   sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9                                           $ 1.25 pF, UGF 5 MHz at tt, 3.3 MHz at sf_hot
+xrzn  xn    zn    vssa  sky130_fd_pr__res_high_po w=1 l=45
+xccn  zn    out   sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
 
 * wire estimates
-cw1   x     vssa  20f
-cw2   z     vssa  10f
+cw1   xp    vssa  20f
+cw2   xn    vssa  20f
 cw3   out   vssa  40f
-cw4   ibo   vssa  5f
+cw4   o     vssa  5f
+cw5   vgn   vssa  5f
+cw6   vgp   vssa  5f
 .ends output_stage

@@ -15,7 +15,7 @@
 * to 0.1 ms after its end at ss_cold, and three start every corner before the
 * ramp ends.
 
-.subckt trim_reference vdda vssa outn outp
+.subckt trim_reference vdda vssa outn outp outo
 .param segment_length = 466
 
 * ------------------------------------------------------------------------------
@@ -105,6 +105,8 @@ xmopa3 outp pg    op3   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 a
 xmopb3 op3  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
 xmopa4 outp pg    op4   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
 xmopb4 op4  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
+xmooa  outo pg    oo1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1, set point of the output stage
+xmoob  oo1  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -29,7 +29,7 @@ bd0      d0      0       v = v(vdda) * (floor(v(code_in) + 0.5)        - 2 * flo
 * ------------------------------------------------------------------------------
 * Each output is held at its pair's source voltage at its own end of the
 * common-mode range (NMOS pair 1.0 V below vdda, PMOS pair at 1.2 V).
-xref     vdda 0 iref_n iref_p trim_reference
+xref     vdda 0 iref_n iref_p 0 trim_reference
 
 vouta_n  outa_n  vdda    -1.0
 voutb_n  outb_n  vdda    -1.0

@@ -264,3 +264,65 @@ The ends stay short of mid-supply because of mobility degradation at four times 
 ## 45. Lowest UGF at the cold res-high crossing
 
 With Cc at 34 um by 34 um, `make crossings` on commit 7ee6678 read `ugf_min` of 2.98 MHz at `ss_cold_rhigh` (3.0 V, -40 C, res and cap high) against 3 MHz, where the low bias current of the high resistors and the high MIM capacitance meet. Every other row held at every crossing. Cc is now 33.5 um by 33.5 um (about 2.2 pF). A coarse common-mode sweep of `ac_cm` on a copy then read 3.07 MHz there and a phase margin of 57.1 deg at the lowest (`sf_cold_3v6` at 3.0 V). `make crossings` on commit 47bd15f then read 3.06 MHz there and held every row of the specification at every crossing (`doc/crossings.md`, section 5). It also showed that the rows on the pairs hold only at the five sign-off corners. With high resistors at -40 C the tails fall to about 5.6 uA and the pairs reach gm/ID 11.8 /V and 11.9 /V, and with low resistors at 125 C and 3.0 V the tails' V_Dsat lifts the headroom sum to 2.93 V (`ss_hot_3v0`). Both are listed in `signoff/pending`. Holding gm/ID at 10 /V with 5.6 uA would need pairs narrower by about a quarter, which would take the headroom sum at `ss_cold` past 2.75 V, so the remedy is a tail current that does not follow the resistor corner.
+
+## 46. Class-AB output stage
+
+The class-A stage of the notes before this one drew 120 uA to sink 36 uA at a rail. `output_stage` is now a class-AB stage with feedback bias control after the minimum-selector stage of the reference (Low-Power Low-Voltage VLSI Operational Amplifier Cells, section III). A common-source PMOS (140.8/0.8) and NMOS (56.32/0.8) are driven in phase at their gates xp and xn by the summing circuit's output branch, with a floating pair (PMOS 30/1, NMOS 10/1) between the two gates and the same pair in the mirror branch between ap and an, so that both branches keep alike drain voltages. Sense copies at 1/20 feed PMOS diodes referred to VDDA, and a three-input NMOS pair compares the higher of the two sense gates, which belongs to the smaller current, with a set-point diode. Its output sets a control current that runs through two diode stacks, replicas of the output devices and of the floating pair, whose tops are the floating gates. The loop therefore holds the smaller of push and pull, and the drive current that one side does not need goes to the other through the floating pair. Each gate has its own Miller capacitor (1.25 pF) with a series `res_high_po` of l = 45 um (about 15 kOhm).
+
+The output devices were sized for 1 mA within 250 mV of their rail with the other gate's node as their limit, at the slow hot corner of each (about 0.15 mA for a PMOS of W/L = 20 at 2.1 V of gate drive at `sf_hot`, 0.46 mA for the NMOS at `fs_hot`, from a one-device sweep). L = 0.8 um rather than 0.65 um raised `dc_gain` at `ff_hot` from 73.3 dB to 76.3 dB in a coarse `ac_cm` sweep on the schematic, because the second stage then keeps more of its gain into 50 kOhm.
+
+## 47. A fixed PMOS floating gate left the loop without authority
+
+The first cut drove only the NMOS floating gate from the control loop and held the PMOS floating gate at a fixed stack voltage. The loop can then only raise the two output currents, never lower them. In a follower ramp at `ff_hot` the output stayed 0.46 V above its input near 0.1 V, the control amplifier sat at VDDA, and both output devices carried about 150 uA, because the floating PMOS alone set xp at its gate voltage plus its V_SG at the whole branch current (follower error 1531 mV in a schematic run). Both stacks now carry the control current, the NMOS stack's foot being mirrored into the PMOS stack, so the loop moves both floating gates in opposite directions. The follower ramp at `ff_hot` has read below 1 mV since.
+
+## 48. Set point of the quiescent current
+
+A set point taken from the bias alone gave 33.2 uA per output device at tt and 64 uA at `ff_hot`, 1.9 times, because the beta multiplier's current rises there by about 1.8. A set point taken from a 1:1 output of the trim reference (V0/R, flat over temperature) gave 37.6 uA at tt and 36.6 uA at `ff_hot`, but the input gm, which follows the bias, then outran gm2 there, and a coarse `ac_cm` sweep read a phase margin of 46 deg at `ff_hot`. The set point is now 1.1 uA from the trim reference and 0.73 uA from the bias, which puts the quiescent current at 1.5 times its tt value at `ff_hot`, inside the aim of 0.6 to 1.6 times.
+
+## 49. Output-branch headroom under the class-AB gates
+
+With both output devices near threshold at their quiescent currents, xn sits about 0.69 V above ground and xp 0.75 V below VDDA at `ff_hot`. With the summing circuit of note 41, the bottom cascode of the output branch read V_DS - V_Dsat = -0.17 V there, and `dc_gain` fell to 30.5 dB at `ff_hot`. The fold degeneration drop (0.36 V at `ff_hot`), the fold source's V_Dsat and the cascode's V_Dsat had to shrink together.
+
+| Change | Reason |
+|---|---|
+| Fold sources 216/2 (from 60/2) over 3 kOhm (from 6 kOhm) a side | half the degeneration drop, V_Dsat 0.12 V at `ff_hot`, and four times the area, so the offset share stays about the same (1.27 mV at 0 V in `make offset-budget`, against 1.41 mV) |
+| Fold reference 72/2 over six cells of l = 26 um | keeps 1:3 to the fold sources |
+| Bottom cascodes 72/1 and top cascodes 180/1 (from 36/1 and 90/1) | V_Dsat about 0.15 V (bottom) and 0.18 V (top) at 65 uA at `ff_hot` |
+| Cascode bias triode devices 2.25/2 and 4.75/2 at 2.5 uA | fold source and top mirror held just clear of triode, where the old bias left them about 0.25 V and 0.45 V above V_Dsat at `ff_hot` |
+
+The project row `output_cascode_margin` holds the smaller of the two cascodes' V_DS - V_Dsat at 50 mV or more with a follower output at 0.15 V and at VDDA - 0.15 V, at every corner and at 3.0 V `ff_hot`. `benches/output_op.sp` reads the cascodes from replicas drawn as the layout's fingers and checks that they carry the floating pair's current within 5 %. While one output device drives the load, the control holds the other at about 0.85 of its quiescent current, not at half, which leaves the idle gate further from its rail.
+
+A fold current of 25 uA (fold reference 1/2.5 of a fold source) was tried to spare the top stack at the VDDA end. It halved the top mirror's current at low common mode and lowered that mirror's pole, and `ac_cm` on the extracted core read a phase margin of 50.6 deg at `ff_hot`, lowest where the PMOS pair conducts. The fold current went back to 30 uA.
+
+## 50. UGF flatness with the class-AB stage
+
+With the class-AB stage the UGF follows the core's gm more closely than it did with the class-A stage, and `ac_cm` on the extracted core read a flatness of 20.9 % at `ss_cold`, where the PMOS end plateau stood 19 % below a mid-supply value that sits on a handover peak at 3.0 V. The copies of the two tail mirrors are now 1.17 units each (9.33/2 against 8/2, and 46.66/2 against 40/2), 3.5 I_T in all, which raises both end plateaus. In coarse sweeps on the schematic with one output stage, 3.3 I_T read 18.3 % and 3.5 I_T 17.4 % at `ss_cold`, and the phase margin at `ff_hot` moved by less than 1 deg. `core_gm_flatness` at `ss_cold` read 17.7 % on the extracted core. A larger Rz (l = 45 um against 34 um) bought 4 deg of phase margin at `ff_hot` for 1.5 points of flatness at `ss_cold` in the same kind of sweep. The drawn copies are fingers of 4.665 um and 11.665 um beside the units' 4 um and 10 um.
+
+Halving the input-bias references at the same time (bias outputs of 2.5 uA into diodes of half the width, the bias output device 1/2 um wide) moved `core_gm_flatness` at `ss_cold` to 22.4 %, because the narrow output device carried less than its share at -40 C and moved both switch references. They went back to 5 uA, and the same bench read 17.5 %.
+
+## 51. The control loop rang after a set-point step
+
+`benches/control_step.sp` raises the set point by about a quarter with a current step into the set-point diode, then returns it. With a 0.5 pF MIM capacitor at the control amplifier's output, the quiescent current overshot its new value by 27 % (tt) to 36 % (`ff_hot`) of the step, a phase margin of about 40 deg. 1.15 pF read 8 % to 12 %, and 2 pF (32 um by 32 um) reads 1 % or less, a monotone recovery. The project row `control_overshoot` holds it at 5 % at every corner.
+
+## 52. Supply current against the planned 300 uA
+
+The class-AB stage with its control draws about 59 uA at tt against 120 uA for the class-A stage, and the aim for the whole macro was about 290 uA at tt. The attempts are listed below, each an operating point or a transient at tt on the common mode that draws most (VDDA).
+
+| Attempt | Change | Supply current at tt | Run |
+|---|---|---|---|
+| 1 | class-AB stage with its 2.5 uA and 0.8 uA references | 331.4 uA | `make signoff` in a copy of the working tree |
+| 2 | fold current 25 uA | about 10 uA less, at 5 deg of phase margin (note 49) | coarse `ac_cm` and `output_op` runs |
+| 3 | supply guard string at a quarter of its current with its replicas, copy and threshold, cascode bias stacks at 2.5 uA | 316.6 uA (input_bias 19.4 uA from 34.1 uA) | operating point with a 0 V source in each block's supply |
+| 4 | input-bias references at 2.5 uA | 315.1 uA, taken back (note 50) | same |
+
+At tt the input core draws 134 uA, the two trim DACs 56 uA, the output stage 56 uA, the bias 41 uA, the input bias 19 uA and the trim reference 10 uA. The trim path, which does not scale with the bias, is the largest part that the plan did not foresee. The aim stays in `signoff/pending` with the best figure of the sign-off run. The locked 400 uA is met.
+
+## 53. Sign-off of the class-AB design
+
+`make signoff` ran both configurations at once in a copy of the working tree of the class-AB change, and both ended with `SIGNOFF PASS`: `input_core` with DRC, LVS, extraction, `core_gm_flatness` at 17.5 % (`ss_cold`) and both faults caught, `opamp_rrio` with 36 of 36 rows in 1195 s and 4 of 4 faults in 245 s. It took 24 min 1 s on 8 cores, with the characterization runs beside it for about five minutes. The rows closest to their limits were `phase_margin` at 57.7 deg (`ff_hot`), `dc_gain` at 76.3 dB (`ff_hot`), `ugf_flatness` at 18.7 % (`ss_cold`), `offset_over_temperature` at 1.88 mV (sample 4), `output_gm2` at 0.905 mS (`sf_hot`), `output_stage_current` at 59.4 uA and `output_cascode_margin` at 58.5 mV (`ff_hot`). The supply current read 317 uA at tt, against 395.7 uA with the class-A stage.
+
+The offset over temperature rose from 0.89 mV (note 44) to 1.88 mV. Without mismatch the VDDA end now reads -0.27 mV at 27 C and -0.88 mV at 125 C with the codes held, a drift of 0.61 mV against the 0.3 mV of the offset budget, where the class-A design drifted by about 0.1 mV. The top mirror and the fold sources now run closer to triode at 125 C, because the cascode bias holds them just clear of it for the class-AB headroom (note 49), and the output and mirror branches no longer end on one node. The row is met, and the drift stays in `signoff/pending`.
+
+`ac_cm` took 386 s to 708 s a run in the first sign-off of this design, against about 270 s before, because every operating point of the sweep takes longer with the class-AB loop. Three gmin steps instead of ten give the same operating points in about 60 % of the time (`.option gminsteps=3`), and every figure of a five-corner run equalled the run before to the last printed digit. `control_step` first ran 22 us with a 2 ns step, 240 s a corner, and now runs 14 us with a 5 ns step, 60 s to 110 s, reading 2.05 % at `ff_hot` against 0.99 % before. The configurations now run at once from `make test`.
+
+The characterization benches of `doc/characterization.md` ran on the same design. Against the class-A stage the short-circuit sinking current rose from 0.12 mA to 12.6 mA at tt, the slew rate fell from 13.1 V/us and 9.4 V/us to 12.7 V/us and 7.4 V/us with the larger Miller capacitance (2.5 pF against 2.2 pF), the distortion stayed at -70 dB and the noise within 10 %.

@@ -8,7 +8,7 @@ The input transconductance is the sum of the two pairs' gm, each a smooth functi
 
 The input offset is each pair's offset weighted by its share of gm, Vos(Vcm) = s_n(Vcm) Vos_n + (1 - s_n(Vcm)) Vos_p with s_n = gm_n / (gm_n + gm_p). Each pair's offset is Vos_n = `vos_n0` + (code_n - 16) `step_n` (and the same for the PMOS pair), so the measured offset rises with the code. A trim pin reads as 1 above VDDA/2, and bit 4 is the MSB.
 
-The small-signal path follows the circuit. The input gm drives node x, which has `r1` and `c1` to VDDA/2. A Miller capacitor `cc` in series with `rz` connects x to the output, and an output transconductance `gm2` with output resistance `r2` drives the load. The dominant pole is set by gm and `cc`, and `rz` places the zero near the second pole. The first-stage current is limited to `i1_max`, and the output is clamped smoothly `rail_margin` inside each rail. The supply current is the constant `idd`.
+The small-signal path follows the circuit. The input gm drives node x, which has `r1` and `c1` to VDDA/2. The class-AB stage's two gates xp and xn move together through the floating pair between them, so the model takes them as the one node x, with both Miller branches as one `cc` and `rz` and both output devices as one `gm2`. A Miller capacitor `cc` in series with `rz` connects x to the output, and an output transconductance `gm2` with output resistance `r2` drives the load. The dominant pole is set by gm and `cc`, and `rz` places the zero near the second pole. The first-stage current is limited to `i1_max`, and the output is clamped smoothly `rail_margin` inside each rail. The supply current is the constant `idd`.
 
 ## 2. Parameters
 
@@ -16,8 +16,8 @@ The small-signal path follows the circuit. The input gm drives node x, which has
 
 | Block bench | Blocks simulated | Analyses |
 |---|---|---|
-| `benches/model_stage.sp` | `bias`, `output_stage` | x servoed for the output at VDDA/2, then AC with the output held (x driven) and with x held (output driven) |
-| `benches/model_gm.sp` | every block of `opamp_rrio`, trim DACs at mid code | operating point and AC admittance at x with the output held, then common-mode ramps with x held |
+| `benches/model_stage.sp` | `bias`, `trim_reference`, `output_stage` | ideal sources for the summing circuit's branch currents, xp servoed for the output at VDDA/2, then AC with the output held (both gates driven by one source) and with both gates held (output driven) |
+| `benches/model_gm.sp` | every block of `opamp_rrio`, trim DACs at mid code | operating point and AC admittance at the gates with the output held (test current split between xp and xn, mean of their voltages), then common-mode ramps with both gates held |
 | `benches/model_trim.sp` | `opamp_rrio` | operating points at codes 0, 16 and 31, at 0 V and VDDA common mode |
 
 The parameters are taken from these benches as follows.
