@@ -143,7 +143,7 @@ The planted faults, each a patch that `signoff` applies to a copy, are listed be
 | `dac_msb_short` | `opamp_rrio` | most significant bit of every DAC array drawn with 15 units | `dac_linearity`, 99.96 % (it also moves the model's fitted steps, design note 31) |
 | `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 83 % to 120 % at the five corners |
 
-In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (36 of 36 rows in 1195 s beside the two stretch rows, 4 of 4 faults caught in 245 s). `make test` now runs the two configurations at once, and the run took 24 min 1 s on an 8-core machine, beside the characterization runs of `doc/characterization.md` for about five of those minutes. The 181 Python tests pass. `signoff/pending` holds seven items: the UGF flatness aim of 15 %, the supply current aim of 300 uA, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB rows at the crossings, which were not run, and the model records, which were not rerun.
+In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (36 of 36 rows in 1195 s beside the two stretch rows, 4 of 4 faults caught in 245 s). `make test` now runs the two configurations at once, and the run took 24 min 1 s on an 8-core machine, beside the characterization runs of `doc/characterization.md` for about five of those minutes. The 181 Python tests pass. `.ci/run` on a clean clone of commit 4aba897, placed beside the shared folder so that the locked limits were compared, took 1454 s (24 min 14 s) with an empty HOME. It ran the 181 Python tests, ended with `SIGNOFF PASS` on both configurations (36 of 36 rows in 1234 s and 4 of 4 faults in 206 s for `opamp_rrio`), printed the pending list, and gave every figure of both configurations equal to the run above. `signoff/pending` holds seven items: the UGF flatness aim of 15 %, the supply current aim of 300 uA, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB rows at the crossings, which were not run, and the model records, which were not rerun.
 
 ## 5. Documents
 

@@ -114,7 +114,7 @@ The switches sit in series with the DACs' high-impedance unit sources, and the i
 
 ## 7. Runs
 
-The class-A figures come from one run of each command below, on commit d960c4f plus uncommitted characterization benches, on 2026-12-25. The class-AB figures come from the same commands on the design of the class-AB change (design notes, section 53), except the distortion, which comes from `benches/thd.sp` in that section's sign-off run. Each run used two ngspice processes of one thread each, and the last two columns give the wall time of each.
+The class-A figures come from one run of each command below, on commit d960c4f plus uncommitted characterization benches, on 2026-12-25. The class-AB figures come from the same commands on the design of commit 4aba897, run from its working tree before the commit (design notes, section 53), except the distortion, which comes from `benches/thd.sp` in that section's sign-off run. Each run used two ngspice processes of one thread each, and the last two columns give the wall time of each.
 
 | Figure | Conditions | Class-A | Class-AB |
 |---|---|---|---|

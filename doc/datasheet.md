@@ -107,7 +107,7 @@ The table below gives every row of the sign-off with its condition and limit. Mi
 | `push_pull_min` | smaller of push and pull during the follower ramp, outputs 0.2 V to VDDA - 0.2 V, over their value at VDDA/2 | >= 20 | 77.5 | 84 | 87.7 | % | fs_hot | extracted core |
 | `control_overshoot` | overshoot of the quiescent current beyond its new value after a step of the class-AB set point by a quarter, up and down, as a share of the step | <= 5 | 0 | 0.53 | 2.05 | % | ff_hot | extracted core |
 | `follower_thd` | follower distortion at 10 kHz, 0.3 V to VDDA - 0.3 V into the stated load, harmonics 2 to 20 | <= -60 | -70.1 | -70.1 | -70.1 | dB | tt | extracted core |
-| `core_gm_flatness` | worst deviation of the input core's transconductance into the summing node x from its mid-supply value, common mode 0 V to VDDA | <= 20 | 10.9 | 10.9 | 17.5 | % | ss_cold | extracted core |
+| `core_gm_flatness` | worst deviation of the input core's transconductance into the output gates xp and xn from its mid-supply value, common mode 0 V to VDDA | <= 20 | 10.9 | 10.9 | 17.5 | % | ss_cold | extracted core |
 
 ## 5. Trim
 
