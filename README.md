@@ -77,7 +77,7 @@ make test
 
 `make` is the main job. On its first run it makes a Python environment in `build/venv` from `/usr/bin/python3`, so that an empty HOME does not matter, and installs the packages of `requirements.txt` (numpy, matplotlib, pytest and gdstk) from the package registry. It then builds the netlists, the layout and the model, runs every bench at tt through `signoff sim`, and prints the results table of each configuration, with each miss marked. `make test` is what CI runs. It runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `.ci/run` installs the Debian packages and checks for the tools, then calls `make test`.
 
-On a fresh clone of commit 3632121 with an empty HOME on an 8-core machine, `make` took 506 s (8 min 26 s, including the Python environment) and `make test` after it took 1002 s (16 min 42 s).
+On a fresh clone of commit 38b9734 with an empty HOME on an 8-core machine, `make` set up `build/venv`, printed both tt tables with every row met and took 689 s (11 min 29 s). `.ci/run`, which calls `make test`, took 1454 s (24 min 14 s) on a clean clone of commit 4aba897, whose later commits change documents, comments and one row's description only.
 
 ## 3. Design
 

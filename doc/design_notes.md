@@ -321,10 +321,10 @@ At tt the input core draws 134 uA, the two trim DACs 56 uA, the output stage 56 
 
 `make signoff` ran both configurations at once in a copy of the working tree that became commit 4aba897, and both ended with `SIGNOFF PASS`: `input_core` with DRC, LVS, extraction, `core_gm_flatness` at 17.5 % (`ss_cold`) and both faults caught, `opamp_rrio` with 36 of 36 rows in 1195 s and 4 of 4 faults in 245 s. It took 24 min 1 s on 8 cores, with the characterization runs beside it for about five minutes. The rows closest to their limits were `phase_margin` at 57.7 deg (`ff_hot`), `dc_gain` at 76.3 dB (`ff_hot`), `ugf_flatness` at 18.7 % (`ss_cold`), `offset_over_temperature` at 1.88 mV (sample 4), `output_gm2` at 0.905 mS (`sf_hot`), `output_stage_current` at 59.4 uA and `output_cascode_margin` at 58.5 mV (`ff_hot`). The supply current read 317 uA at tt, against 395.7 uA with the class-A stage.
 
-The offset over temperature rose from 0.89 mV (note 44) to 1.88 mV. Without mismatch the VDDA end now reads -0.27 mV at 27 C and -0.88 mV at 125 C with the codes held, a drift of 0.61 mV against the 0.3 mV of the offset budget, where the class-A design drifted by about 0.1 mV. The top mirror and the fold sources now run closer to triode at 125 C, because the cascode bias holds them just clear of it for the class-AB headroom (note 49), and the output and mirror branches no longer end on one node. The row is met, and the drift stays in `signoff/pending`.
+`make offset-budget` on the same design, which runs on the schematic, gave a sigma of 2.16 mV, 2.10 mV and 2.46 mV at 0 V, VDDA/2 and VDDA (2.26 mV, 2.10 mV and 2.56 mV in note 41), with the fold sources at 1.27 mV, 1.17 mV and 1.25 mV and the top mirror at 1.09 mV, 1.40 mV and 1.60 mV. The offset over temperature rose from 0.89 mV (note 44) to 1.88 mV. Without mismatch the VDDA end now reads -0.27 mV at 27 C and -0.88 mV at 125 C with the codes held, a drift of 0.61 mV against the 0.3 mV of the offset budget, where the class-A design drifted by about 0.1 mV. The top mirror and the fold sources now run closer to triode at 125 C, because the cascode bias holds them just clear of it for the class-AB headroom (note 49), and the output and mirror branches no longer end on one node. The row is met, and the drift stays in `signoff/pending`.
 
 `ac_cm` took 386 s to 708 s a run in the first sign-off of this design, against about 270 s before, because every operating point of the sweep takes longer with the class-AB loop. Three gmin steps instead of ten give the same operating points in about 60 % of the time (`.option gminsteps=3`), and every figure of a five-corner run equalled the run before to the last printed digit. `control_step` first ran 22 us with a 2 ns step, 240 s a corner, and now runs 14 us with a 5 ns step, 60 s to 110 s, reading 2.05 % at `ff_hot` against 0.99 % before. The configurations now run at once from `make test`.
 
 The characterization benches of `doc/characterization.md` ran on the same design. Against the class-A stage the short-circuit sinking current rose from 0.12 mA to 12.6 mA at tt, the slew rate fell from 13.1 V/us and 9.4 V/us to 12.7 V/us and 7.4 V/us with the larger Miller capacitance (2.5 pF against 2.2 pF), the distortion stayed at -70 dB and the noise within 10 %.
 
-`.ci/run` on a clean clone of commit 4aba897, beside the shared folder with the locked limits compared and an empty HOME, took 1454 s (24 min 14 s), within the 25 minutes set for the class-AB design. Both configurations ended with `SIGNOFF PASS` (`opamp_rrio`: 36 of 36 rows in 1234 s, 4 of 4 faults in 206 s), and every figure of both equalled the run above.
+`.ci/run` on a clean clone of commit 4aba897, beside the shared folder with the locked limits compared and an empty HOME, took 1454 s (24 min 14 s), within the 25 minutes set for the class-AB design. Both configurations ended with `SIGNOFF PASS` (`opamp_rrio`: 36 of 36 rows in 1234 s, 4 of 4 faults in 206 s), and every figure of both equalled the run above. `make` on a fresh clone of commit 38b9734 with an empty HOME set itself up, printed both tt tables with every row met and took 689 s.
