@@ -18,6 +18,11 @@ iset  xdut.xout.vr 0 pwl(0 0 2u 0 2.01u 0.6u 8u 0.6u 8.01u 0)
 
 .control
 set num_threads=1
+
+* A failed operating point must fail here, not start the transient from a
+* transient one.
+optran 1 1 1 0 10u 0
+
 save out @m.xdut.xout.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmno.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 5n 14u 0 5n
 

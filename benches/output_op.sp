@@ -74,20 +74,19 @@ if length(op1.v(out)) > 0
   let gm2_ms = 1e3*gm2
   let stage_ua = 1e6*stage
   let out_dev_mv = 1000*abs(op1.v(out) - vsup/2)
-  echo "iq_p_ua = $&iq_p_ua"
-  echo "iq_n_ua = $&iq_n_ua"
-  echo "iq_min_ua = $&iq_min_ua"
-  echo "iq_max_ua = $&iq_max_ua"
-  echo "gm2_ms = $&gm2_ms"
-  echo "stage_ua = $&stage_ua"
   echo "out_dev_mv = $&out_dev_mv"
   if out_dev_mv > 50
-    echo "ERROR: the follower output left VDDA/2 by more than 50 mV"
-    let lost = 1
+    echo "ERROR: the follower output left VDDA/2 by more than 50 mV, no quiescent figures"
+  else
+    echo "iq_p_ua = $&iq_p_ua"
+    echo "iq_n_ua = $&iq_n_ua"
+    echo "iq_min_ua = $&iq_min_ua"
+    echo "iq_max_ua = $&iq_max_ua"
+    echo "gm2_ms = $&gm2_ms"
+    echo "stage_ua = $&stage_ua"
   end
 else
-  echo "ERROR: the operating point at VDDA/2 did not solve"
-  let lost = 1
+  echo "ERROR: the operating point at VDDA/2 did not solve, no quiescent figures"
 end
 destroy all
 

@@ -18,17 +18,17 @@ xmns  vn    xn    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.81
 * ------------------------------------------------------------------------------
 * Sense currents and set point as VDDA-referred gate voltages
 * ------------------------------------------------------------------------------
-xmdn  vn    vn    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xmdm  isp   isp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmmm  vp    isp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmdp  vp    vp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xmdr  vr    vr    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmdn  vn    vn    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ about 2 uA at 0.5 uA/um, moderate inversion like the selector gates
+xmdm  isp   isp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same density as the ibo units
+xmmm  vp    isp   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1:1 copy of the PMOS sense current
+xmdp  vp    vp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ as xmdn, so both sense gates match
+xmdr  vr    vr    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ as xmdn, the set point sits at the quiescent sense current
 
 * The set point is 1.1 uA from the temperature-flat trim reference and
 * 0.73 uA from the bias. A flat set point alone left gm2 behind the input gm
 * at ff_hot and cost the phase margin there, and the bias alone gave 1.9 times
 * the tt quiescent current.
-xmsd  iset  iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmsd  iset  iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ one trim-reference unit, 0.8 uA
 xmsr1 vr    iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.4  l=2   ad=0.406 as=0.406 pd=3.38   ps=3.38
 xmsr2 vr    ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.58 l=2   ad=0.168 as=0.168 pd=1.74   ps=1.74
 
@@ -40,11 +40,11 @@ xmsr2 vr    ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.58 l=2   ad=0.168
 * reference half is two units against the two selector gates, which puts the
 * quiescent current at about 20 times the set point. While one device drives,
 * the other stays near 0.85 of its quiescent current.
-xmsp  o     vp    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmsp  o     vp    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ one unit per selector gate, L = 2 for a low offset of the set point
 xmsn  o     vn    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xmra  r     vr    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmra  r     vr    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ two units against the two selector gates
 xmrb  r     vr    tl    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xmla  r     r     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmla  r     r     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ mirror load at 1.25 uA
 xmlb  o     r     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmt   tl    ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 2.5 uA
 xcco  o     vdda  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF, monotone recovery after a set-point step (0.5 pF rang by 27 %)
@@ -52,24 +52,24 @@ xcco  o     vdda  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                          
 * Both gate stacks carry the control current, so the loop moves both
 * floating gates. With the PMOS gate fixed, a branch current above the
 * floating PMOS share held xp down and the PMOS output at 150 uA.
-xmc   vgn   o     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmc   vgn   o     vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 1.4 to 4 uA of control current over the corners
 xmanr vgn   vgn   gs    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.2  l=1   ad=0.348 as=0.348 pd=2.98   ps=2.98    $ floating NMOS at 1/8
 xmnr  gs    gs    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.817 as=0.817 pd=6.21  ps=6.21    $ output NMOS at 1/20
-xmcs  vgp   gs    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.817 as=0.817 pd=6.21  ps=6.21 
+xmcs  vgp   gs    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.816 l=0.8 ad=0.817 as=0.817 pd=6.21  ps=6.21    $ 1:1 of the NMOS stack foot into the PMOS stack
 xmpr  gsp   gsp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=7.04 l=0.8 ad=2.042 as=2.042 pd=15.06  ps=15.06   $ output PMOS at 1/20
 xmapr vgp   vgp   gsp   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=15   l=1   ad=4.35  as=4.35  pd=30.58  ps=30.58   $ floating PMOS at 1/2, a small share of the smallest branch current
 
 * stage reference
-xmnd  ibo   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmnd  ibo   ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 2.5 uA, the density of every ibo copy
 
 * ------------------------------------------------------------------------------
 * Floating class-AB control, output branch and mirror branch
 * ------------------------------------------------------------------------------
 * The mirror branch carries the same floating pair, so both bottom cascodes
 * and both top cascodes see alike drain voltages.
-xmap  xn    vgp   xp    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=1   ad=8.7   as=8.7   pd=60.58  ps=60.58
-xman  xp    vgn   xn    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmap2 an    vgp   ap    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=1   ad=8.7   as=8.7   pd=60.58  ps=60.58
+xmap  xn    vgp   xp    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=1   ad=8.7   as=8.7   pd=60.58  ps=60.58    $ floating PMOS, W/L 30 carries its share of 10 to 65 uA within 1.5 V of gate
+xman  xp    vgn   xn    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58    $ floating NMOS, W/L 10 with body effect at the same currents
+xmap2 an    vgp   ap    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=1   ad=8.7   as=8.7   pd=60.58  ps=60.58    $ as the output branch, so both branches see alike drains
 xman2 ap    vgn   an    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
