@@ -8,7 +8,7 @@ CROSSINGS     := benches/crossings/crossings.toml
 OFFSET_BUDGET := benches/offset_budget.toml
 PLOTS         := benches/plots.toml
 BENCHES       := ac_cm swing idd follower settle startup no_latch large_step dac_linearity pair_op \
-                 output_op control_step drive thd trim model
+                 output_op control_step drive thd mode_change idd_blocks trim model
 CORE_BENCHES  := core_gm
 CORNER        ?= tt
 JOBS          ?= $(shell nproc)
@@ -174,4 +174,6 @@ CHARACTERIZE_JOBS    ?= 2
 characterize: netlists layout
 	signoff sim $(CHARACTERIZE) $(CHARACTERIZE_BENCHES) --corner $(CHARACTERIZE_CORNER) \
 	  -j $(CHARACTERIZE_JOBS) --out build/characterize
+	signoff sim $(CHARACTERIZE) $(CHARACTERIZE_BENCHES) --corner $(CHARACTERIZE_CORNER) --at lp=1 \
+	  -j $(CHARACTERIZE_JOBS) --out build/characterize_lp
 	$(PYTHON) benches/characterize/area.py --out build/characterize/area.txt

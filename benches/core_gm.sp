@@ -14,13 +14,15 @@
 * ------------------------------------------------------------------------------
 * The trim DACs are left out, so sna, snb, spa and spb connect to the core
 * alone, and the trim reference feeds the output stage only.
+.param lp = 0
 vdd    vdda  0     {vdd}
-xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb  bias
+vlp   lp    0     {lp*vdd}
+xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb   lp    bias
 xcore  vdda  0     inp   inn   xp    xn    ap    an    ibn   ibp   refn  refp  vcn
-+      vcp   dn3   dp3   sna   snb   spa   spb   input_core
-xibias vdda  0     ibnb  ibpb  refn  refp  vcn   vcp   dn3   dp3   input_bias
++      vcp   dn3   dp3   sna   snb   spa   spb     lp    input_core
+xibias vdda  0     ibnb  ibpb  refn  refp  vcn   vcp   dn3   dp3     lp    input_bias
 xtref  vdda  0     0     0     iset  trim_reference
-xout   vdda  0     xp    xn    ap    an    out   ibo   iset  output_stage
+xout   vdda  0     xp    xn    ap    an    out   ibo   iset   lp    output_stage
 
 * ------------------------------------------------------------------------------
 * Fixture

@@ -4,12 +4,14 @@
 * ==============================================================================
 .include spice/opamp_rrio.spice
 
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vp    sp    0     {vdd/2+0.1}
 vn    sn    0     {vdd/2}
 rsp   sp    inp   1k
 rsn   sn    inn   1k
-xdut  vdda  0 inp inn out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xdut  vdda  0 inp inn out vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 cl    out   0     10p
 
 * 1 mA drawn from the output, or pushed into it

@@ -10,11 +10,13 @@
 * Both trim codes are held at 00000, the end of the span. At mid code the
 * DACs inject no net current, so a trim current that lags the common mode
 * would not show at the output.
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 vsrc  src   0     pwl(0 0.15 1u 0.15 1.01u {vdd-0.15} 9u {vdd-0.15} 9.01u 0.15)
 rsp   src   inp   1k
-xdut  vdda  0 inp out out 0    0 0 0 0 0    0 0 0 0 opamp_rrio
+xdut  vdda  0 inp out out 0    0 0 0 0 0    0 0 0 0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

@@ -11,13 +11,17 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from printed import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "opamp_rrio.osdi"
+MODEL_SOURCE = ROOT / "model" / "opamp_rrio.va"
 GM_POINT = re.compile(r"^gm_point\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+MODE_LINE = re.compile(r"^\.param lp = 0$", re.MULTILINE)
+DEFAULT = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 # fixture load, as in benches/model_ac.sp
 LOAD_RESISTANCE = 50e3
@@ -32,12 +36,20 @@ OUTPUT_SHIFT_MAX_MV = 50
 BIAS_MIN_UA = 2.5
 BIAS_MAX_UA = 40
 
+# With lp high the beta multiplier gives a quarter of every bias current.
+LOW_POWER_BIAS_RATIO = 0.25
+
 # ac sweeps of benches/model_gm.sp and benches/model_stage.sp, and the fitted band
 SWEEP_START_HZ = 1e3
 SWEEP_STOP_HZ = 1e9
 SWEEP_PER_DECADE = 10
 FIT_BAND_HZ = (1e3, 1e8)
 FIT_RMS_MAX_PCT = 10
+LOOP_START_HZ = 10e3
+
+# bounds of the pair fit
+WIDTH_RANGE_V = (1e-3, 1)
+PEAK_MAX = 1
 
 
 class BenchError(RuntimeError):
@@ -63,11 +75,30 @@ def run_session(directory, name, includes):
     return parse(result.stdout), result.stdout
 
 
+def low_power_mode():
+    """lp of the run, from signoff's --at lp=0|1, low when it is not given."""
+    value = float(os.environ.get("SIGNOFF_LP", "0"))
+    if value not in (0, 1):
+        raise BenchError(f"lp = {value:g}, where the bench knows 0 and 1")
+    return value == 1
+
+
+def deck_in_mode(directory, deck, low_power):
+    """Copy of a bench deck with its lp parameter set for the run."""
+    text = (BENCHES / deck).read_text()
+    if len(MODE_LINE.findall(text)) != 1:
+        raise BenchError(f"{deck}: no single '.param lp = 0' line to set")
+    directory.mkdir(exist_ok=True)
+    path = directory / deck
+    path.write_text(MODE_LINE.sub(f".param lp = {int(low_power)}", text))
+    return path
+
+
 def transistor_includes(deck, with_macro=True):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     if with_macro:
         includes.append(ROOT / "spice" / "opamp_rrio.spice")
-    return includes + [BENCHES / deck]
+    return includes + [deck]
 
 
 # ------------------------------------------------------------------------------
@@ -91,11 +122,13 @@ def check_shift(value, where):
                          f"{OUTPUT_SHIFT_MAX_MV} mV")
 
 
-def check_bias(values, names, where):
+def check_bias(values, names, where, low_power=False):
+    scale = LOW_POWER_BIAS_RATIO if low_power else 1
+    low, high = scale * BIAS_MIN_UA, scale * BIAS_MAX_UA
     for name in names:
-        if not BIAS_MIN_UA <= values[name] <= BIAS_MAX_UA:
+        if not low <= values[name] <= high:
             raise BenchError(f"{where}: bias reference at {values[name]:.3g} uA, outside "
-                             f"{BIAS_MIN_UA} to {BIAS_MAX_UA} uA")
+                             f"{low:g} to {high:g} uA")
 
 
 def read_trim(values, where):
@@ -116,12 +149,12 @@ def read_ac(values, where):
     check_shift(values["out_dev_mv"], where)
 
 
-def read_gm(values, text, vdd):
+def read_gm(values, text, vdd, low_power=False):
     where = "model_gm"
     require(values, ("op_solved", "out_shift_mv", "bias_ua", "idd_ua", "gm_points"), where)
     check_flag(values, "op_solved", where)
     check_shift(values["out_shift_mv"], where)
-    check_bias(values, ("bias_ua",), where)
+    check_bias(values, ("bias_ua",), where, low_power)
     if values["idd_ua"] <= 0:
         raise BenchError(f"{where}: no supply current")
     points = []
@@ -146,13 +179,13 @@ def read_gm(values, text, vdd):
     return points
 
 
-def read_stage(values):
+def read_stage(values, low_power=False):
     where = "model_stage"
     require(values, ("stage_solved", "stage_out_shift_mv", "stage_bias_min_ua",
                      "stage_bias_max_ua"), where)
     check_flag(values, "stage_solved", where)
     check_shift(values["stage_out_shift_mv"], where)
-    check_bias(values, ("stage_bias_min_ua", "stage_bias_max_ua"), where)
+    check_bias(values, ("stage_bias_min_ua", "stage_bias_max_ua"), where, low_power)
 
 
 def read_response(path):
@@ -214,52 +247,36 @@ def miller_branch(frequency, cc, rz):
 # Fits
 # ------------------------------------------------------------------------------
 
-def least_squares(residuals, start, iterations=200):
-    """Levenberg-Marquardt with a forward-difference Jacobian."""
+def solve(residuals, start, bounds=(-np.inf, np.inf), where="the fit"):
+    """scipy's trust-region least squares, failing unless it converged inside
+    its bounds."""
     with np.errstate(all="ignore"):
-        return levenberg_marquardt(residuals, start, iterations)
+        try:
+            result = optimize.least_squares(residuals, start, bounds=bounds, method="trf",
+                                            x_scale="jac", xtol=1e-12, ftol=1e-12,
+                                            gtol=1e-12, max_nfev=2000)
+        except ValueError as error:
+            raise BenchError(f"{where}: {error}") from None
+    if not result.success:
+        raise BenchError(f"{where} did not converge: {result.message}")
+    if not np.all(np.isfinite(result.x)) or not math.isfinite(result.cost):
+        raise BenchError(f"{where} is not a number")
+    return result.x, 2 * result.cost, result.active_mask
 
 
-def levenberg_marquardt(residuals, start, iterations):
-    x = np.array(start, dtype=float)
-    r = residuals(x)
-    cost = float(r @ r)
-    if not math.isfinite(cost):
-        raise BenchError("the fit starts from a point that is not a number")
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((r.size, x.size))
-        for k in range(x.size):
-            step = 1e-7 * max(1.0, abs(x[k]))
-            shifted = x.copy()
-            shifted[k] += step
-            jacobian[:, k] = (residuals(shifted) - r) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-        diagonal = np.diag(normal)
-        scale = np.diag(np.maximum(diagonal, 1e-12 * np.max(diagonal) + 1e-300))
-
-        # raise the damping until a step lowers the cost
-        for _ in range(40):
-            trial = x - np.linalg.solve(normal + damping * scale, gradient)
-            trial_r = residuals(trial)
-            trial_cost = float(trial_r @ trial_r)
-            if math.isfinite(trial_cost) and trial_cost <= cost:
-                break
-            damping *= 4
-        else:
-            break
-        done = cost - trial_cost <= 1e-12 * cost
-        x, r, cost = trial, trial_r, trial_cost
-        damping = max(damping / 3, 1e-12)
-        if done:
-            break
-    return x, cost
+def control_loop(frequency, capacitance, corner):
+    s = 2j * np.pi * np.asarray(frequency)
+    return -s * capacitance / (1 + s / (2 * np.pi * corner))
 
 
 def fit_compensation(frequency, admittance):
     """Input capacitance, Cc and Rz from the admittance at x with the output held,
-    Y = s Cin + s Cc / (1 + s Cc Rz), over the fitted band."""
+    Y = s Cin + s Cc / (1 + s Cc Rz) - s Cl / (1 + s / wl), over the fitted band.
+
+    The last term is the class-AB control loop of the output stage, which takes
+    back part of the gate charge below its bandwidth (Cl and wl). It is fitted so
+    that it does not bend Cc, and the model leaves it out, since it has faded
+    long before the unity-gain frequency."""
     band = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
     f, y = frequency[band], admittance[band]
     omega = 2 * np.pi * f
@@ -268,15 +285,21 @@ def fit_compensation(frequency, admittance):
     total = y[0].imag / omega[0]
     if total <= 0 or y[-1].real <= 0:
         raise BenchError("model_stage: the admittance at x shows no Miller branch")
-    start = np.log([0.1 * total, 0.9 * total, 1 / y[-1].real])
+    start = [1e12 * 0.1 * total, 1e12 * 0.9 * total, 1e-3 / y[-1].real, 1e12 * 0.1 * total,
+             1e-3 * LOOP_START_HZ]
 
+    # pF, kOhm and kHz, none of them negative
     def residuals(x):
-        c_in, cc, rz = np.exp(x)
-        error = (1j * omega * c_in + miller_branch(f, cc, rz) - y) / abs(y)
+        c_in, cc, rz = 1e-12 * x[0], 1e-12 * x[1], 1e3 * x[2]
+        model = (1j * omega * c_in + miller_branch(f, cc, rz)
+                 + control_loop(f, 1e-12 * x[3], 1e3 * x[4]))
+        error = (model - y) / abs(y)
         return np.concatenate([error.real, error.imag])
 
-    x, cost = least_squares(residuals, start)
-    c_in, cc, rz = np.exp(x)
+    x, cost, _ = solve(residuals, start, bounds=(0, np.inf), where="model_stage: the fit")
+    c_in, cc, rz = 1e-12 * x[0], 1e-12 * x[1], 1e3 * x[2]
+    if min(cc, rz) <= 0:
+        raise BenchError("model_stage: the fitted Miller branch has no Cc or no Rz")
     rms = 100 * math.sqrt(cost / f.size)
     if not rms <= FIT_RMS_MAX_PCT:
         raise BenchError(f"model_stage: the fit misses the admittance at x by {rms:.3g} % rms")
@@ -286,7 +309,8 @@ def fit_compensation(frequency, admittance):
     if not FIT_BAND_HZ[0] < corner < FIT_BAND_HZ[1]:
         raise BenchError(f"model_stage: the Miller branch's corner, {corner:.3g} Hz, lies "
                          "outside the fitted band")
-    return {"c_in": c_in, "cc": cc, "rz": rz, "rms_pct": rms}
+    return {"c_in": c_in, "cc": cc, "rz": rz, "c_loop": 1e-12 * x[3], "f_loop": 1e3 * x[4],
+            "rms_pct": rms}
 
 
 def stage_gains(forward, output):
@@ -326,16 +350,22 @@ PAIR_NAMES = ("gm_n_mid", "gm_p_mid", "gm_n_end", "gm_p_end", "v_low", "v_high",
               "width_low", "width_high", "peak_low", "peak_high")
 
 
+# fit vector: plateaus in uS, handovers and widths in V, relative peaks
 def pair_parameters(x):
-    """Fit vector to parameters: plateaus and widths in logs, peaks as squares."""
-    scale = np.exp(np.array(x)[[0, 1, 2, 3, 6, 7]])
     return {
-        "gm_n_mid": float(scale[0]), "gm_p_mid": float(scale[1]),
-        "gm_n_end": float(scale[2]), "gm_p_end": float(scale[3]),
+        "gm_n_mid": 1e-6 * float(x[0]), "gm_p_mid": 1e-6 * float(x[1]),
+        "gm_n_end": 1e-6 * float(x[2]), "gm_p_end": 1e-6 * float(x[3]),
         "v_low": float(x[4]), "v_high": float(x[5]),
-        "width_low": float(scale[4]), "width_high": float(scale[5]),
-        "peak_low": float(x[8]) ** 2, "peak_high": float(x[9]) ** 2,
+        "width_low": float(x[6]), "width_high": float(x[7]),
+        "peak_low": float(x[8]), "peak_high": float(x[9]),
     }
+
+
+def pair_bounds(vdd):
+    lower = [0, 0, 0, 0, 0, 0, WIDTH_RANGE_V[0], WIDTH_RANGE_V[0], 0, 0]
+    upper = [np.inf] * 4 + [vdd / 2, vdd / 2, WIDTH_RANGE_V[1], WIDTH_RANGE_V[1],
+                            PEAK_MAX, PEAK_MAX]
+    return np.array(lower, dtype=float), np.array(upper, dtype=float)
 
 
 def pair_start(vcm, gm_n, gm_p, vdd):
@@ -350,9 +380,13 @@ def pair_start(vcm, gm_n, gm_p, vdd):
         raise BenchError("model_gm: a handover lies outside the sweep")
     v_low = vcm[rising[0]]
     v_high = vdd - vcm[middle + falling[-1]]
-    return np.array([math.log(gm_n[middle]), math.log(gm_p[middle]), math.log(gm_n[-1]),
-                     math.log(gm_p[0]), v_low, v_high, math.log(0.05), math.log(0.05),
-                     math.sqrt(0.1), math.sqrt(0.1)])
+
+    # the solver starts strictly inside its bounds
+    lower, upper = pair_bounds(vdd)
+    start = np.array([1e6 * gm_n[middle], 1e6 * gm_p[middle], 1e6 * gm_n[-1], 1e6 * gm_p[0],
+                      v_low, v_high, 0.05, 0.05, 0.1, 0.1])
+    margin = 1e-3 * np.where(np.isfinite(upper), upper - lower, 1.0)
+    return np.clip(start, lower + margin, upper - margin)
 
 
 def fit_pairs(points, vdd):
@@ -365,14 +399,20 @@ def fit_pairs(points, vdd):
         total = (gm_n_model + gm_p_model) * peak
         return np.concatenate([total / gm - 1, gm_n_model / (gm_n_model + gm_p_model) - share])
 
-    x, cost = least_squares(residuals, pair_start(vcm, gm_n, gm_p, vdd))
+    x, _, pinned = solve(residuals, pair_start(vcm, gm_n, gm_p, vdd), bounds=pair_bounds(vdd),
+                         where="model_gm: the pair fit")
     p = pair_parameters(x)
-    if not all(math.isfinite(p[name]) for name in PAIR_NAMES):
-        raise BenchError("model_gm: the pair fit is not a number")
-    if not (0 < p["v_low"] < vdd / 2 and 0 < p["v_high"] < vdd / 2):
+
+    # A plateau, handover or width on its bound was not measured. A peak of
+    # exactly zero is a pair handover without a bump, and is kept.
+    if np.any(pinned[:4]):
+        raise BenchError("model_gm: a fitted gm plateau is zero")
+    if np.any(pinned[4:6]):
         raise BenchError("model_gm: a fitted handover lies outside its half of the range")
-    if not (1e-3 < p["width_low"] < 1 and 1e-3 < p["width_high"] < 1):
+    if np.any(pinned[6:8]):
         raise BenchError("model_gm: a fitted handover width is out of range")
+    if np.any(pinned[8:] > 0):
+        raise BenchError("model_gm: a fitted handover peak is out of range")
     error = total_gm(p, vcm, vdd) / gm - 1
     p["fit_rms_pct"] = 100 * math.sqrt(np.mean(error ** 2))
     p["fit_max_pct"] = 100 * float(np.max(abs(error)))
@@ -410,9 +450,25 @@ PARAMETERS = ("gm_n_mid", "gm_p_mid", "gm_n_end", "gm_p_end", "v_low", "v_high",
               "step_n", "step_p", "r1", "c1", "cc", "rz", "gm2", "r2", "idd")
 
 
-def write_parameters(path, p, corner, vdd):
-    lines = [f"* opamp_rrio model parameters, corner {corner}", f".param vdd        = {vdd:.6g}"]
-    lines += [f".param {name:<10} = {p[name]:.6g}" for name in PARAMETERS]
+def model_defaults():
+    return {name: float(value) for name, value in DEFAULT.findall(MODEL_SOURCE.read_text())}
+
+
+def write_parameters(path, p, corner, vdd, low_power):
+    """The fitted set under the names of the run's mode, and the other mode's
+    set from the model's defaults, since model_dut.sp passes both."""
+    fitted, other = ("_lp", "") if low_power else ("", "_lp")
+    defaults = model_defaults()
+    missing = [name + other for name in PARAMETERS if name + other not in defaults]
+    if missing:
+        raise BenchError(f"{MODEL_SOURCE.name} has no default for " + ", ".join(missing))
+    mode = "lp high" if low_power else "lp low"
+    lines = [f"* opamp_rrio model parameters, corner {corner}, fitted with {mode}",
+             f".param vdd           = {vdd:.6g}"]
+    lines += [f".param {name + fitted:<13} = {p[name]:.6g}" for name in PARAMETERS]
+    lines.append(f"* other mode, defaults of {MODEL_SOURCE.name}, not fitted in this run")
+    lines += [f".param {name + other:<13} = {defaults[name + other]:.6g}"
+              for name in PARAMETERS]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -424,6 +480,8 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    low_power = low_power_mode()
+    decks = directory / "decks"
     blocks = directory / "blocks"
     transistors = directory / "transistors"
     model = directory / "model"
@@ -432,15 +490,17 @@ def main():
     blocks.mkdir(exist_ok=True)
     for name in ("core_x.txt", "stage_x.txt", "stage_forward.txt", "stage_out.txt"):
         (blocks / name).unlink(missing_ok=True)
+    deck = {name: deck_in_mode(decks, f"{name}.sp", low_power)
+            for name in ("model_stage", "model_gm", "model_trim", "model_ac")}
     stage, _ = run_session(blocks, "model_stage",
-                           transistor_includes("model_stage.sp", with_macro=False))
-    read_stage(stage)
+                           transistor_includes(deck["model_stage"], with_macro=False))
+    read_stage(stage, low_power)
     gm_values, gm_text = run_session(blocks, "model_gm",
-                                     transistor_includes("model_gm.sp", with_macro=False))
-    points = read_gm(gm_values, gm_text, vdd)
+                                     transistor_includes(deck["model_gm"], with_macro=False))
+    points = read_gm(gm_values, gm_text, vdd, low_power)
 
     # macro on transistors, trim steps and offsets at mid code
-    trim, _ = run_session(transistors, "model_trim", transistor_includes("model_trim.sp"))
+    trim, _ = run_session(transistors, "model_trim", transistor_includes(deck["model_trim"]))
     read_trim(trim, "model_trim, transistors")
 
     # fit
@@ -455,19 +515,19 @@ def main():
              idd=1e-6 * gm_values["idd_ua"])
     p["r1"], p["c1"], node_rms_pct = fit_node_x(*read_response(blocks / "core_x.txt"),
                                                 p["cc"], p["rz"])
-    write_parameters(directory / "model_params.inc", p, corner, vdd)
+    write_parameters(directory / "model_params.inc", p, corner, vdd, low_power)
 
     # reference, the macro's loop on transistors
-    reference, _ = run_session(transistors, "model_ac", transistor_includes("model_ac.sp"))
+    reference, _ = run_session(transistors, "model_ac", transistor_includes(deck["model_ac"]))
     read_ac(reference, "model_ac, transistors")
 
     # model
     if not OSDI.is_file():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing, run make model")
     model_includes = [directory / "model_params.inc", BENCHES / "model_dut.sp"]
-    model_trim, _ = run_session(model, "model_trim", model_includes + [BENCHES / "model_trim.sp"])
+    model_trim, _ = run_session(model, "model_trim", model_includes + [deck["model_trim"]])
     read_trim(model_trim, "model_trim, model")
-    behaviour, _ = run_session(model, "model_ac", model_includes + [BENCHES / "model_ac.sp"])
+    behaviour, _ = run_session(model, "model_ac", model_includes + [deck["model_ac"]])
     read_ac(behaviour, "model_ac, model")
 
     error_pct = ugf_error_pct(behaviour, reference)
@@ -508,6 +568,8 @@ def main():
         ("cc_pf", 1e12 * p["cc"]),
         ("rz_kohm", 1e-3 * p["rz"]),
         ("stage_c_in_pf", 1e12 * compensation["c_in"]),
+        ("stage_loop_pf", 1e12 * compensation["c_loop"]),
+        ("stage_loop_khz", 1e-3 * compensation["f_loop"]),
         ("stage_fit_rms_pct", compensation["rms_pct"]),
         ("c1_pf", 1e12 * p["c1"]),
         ("r1_mohm", 1e-6 * p["r1"]),

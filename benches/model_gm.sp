@@ -5,15 +5,17 @@
 * benches/model.py runs this deck after the header and the netlist. The blocks
 * are wired as in opamp_rrio, with the trim DACs at mid code.
 
+.param lp = 0
 vdd    vdda  0     {vdd}
-xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb  bias
+vlp   lp    0     {lp*vdd}
+xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb   lp    bias
 xcore  vdda  0     inp   inn   xp    xn    ap    an    ibn   ibp   refn  refp  vcn
-+      vcp   dn3   dp3   sna   snb   spa   spb   input_core
-xibias vdda  0     ibnb  ibpb  refn  refp  vcn   vcp   dn3   dp3   input_bias
++      vcp   dn3   dp3   sna   snb   spa   spb     lp    input_core
+xibias vdda  0     ibnb  ibpb  refn  refp  vcn   vcp   dn3   dp3     lp    input_bias
 xtref  vdda  0     itrimn itrimp iset trim_reference
 xdacn  vdda  0     itrimn snb  sna   vdda  0     0     0     0     trim_dac_n
 xdacp  vdda  0     itrimp spb  spa   vdda  0     0     0     0     trim_dac_p
-xout   vdda  0     xp    xn    ap    an    out   ibo   iset  output_stage
+xout   vdda  0     xp    xn    ap    an    out   ibo   iset   lp    output_stage
 
 * ------------------------------------------------------------------------------
 * Fixture

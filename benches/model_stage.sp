@@ -8,16 +8,22 @@
 * circuit's two branch currents at mid-supply, because the control loop holds
 * the quiescent current whatever the branch carries.
 
+.param lp = 0
 vdd    vdda  0     {vdd}
-xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb  bias
+vlp   lp    0     {lp*vdd}
+xbias  vdda  0     ibn   ibp   ibo   ibnb  ibpb   lp    bias
 xtref  vdda  0     0     0     iset  trim_reference
-xout   vdda  0     xp    xn    ap    an    out   ibo   iset  output_stage
+xout   vdda  0     xp    xn    ap    an    out   ibo   iset   lp    output_stage
 
 * summing-circuit branches
-itop   vdda  xp    dc 25u
-ibot   xn    0     dc 25u
-vap    ap    0     dc {vdd-1.25}
-imbot  an    0     dc 25u
+* Each branch carries about 25 uA with lp low and a quarter of it with lp high,
+* where ap sits 1.06 V below VDDA instead of 1.25 V (macro at tt).
+.param branch = {25u - 18.75u*lp}
+.param ap_drop = {1.25 - 0.19*lp}
+itop   vdda  xp    dc {branch}
+ibot   xn    0     dc {branch}
+vap    ap    0     dc {vdd-ap_drop}
+imbot  an    0     dc {branch}
 
 * ------------------------------------------------------------------------------
 * Fixture

@@ -7,7 +7,9 @@
 * amplifier are two copies of the model in one circuit, each with the
 * fixture load.
 
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 
 * ------------------------------------------------------------------------------
@@ -15,7 +17,7 @@ vmid  mid   0     {vdd/2}
 * ------------------------------------------------------------------------------
 vsrc  src   0     0
 rsf   src   inf   1k
-xfol  vdda  0 inf outf outf vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xfol  vdda  0 inf outf outf vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rlf   outf  mid   50k
 clf   outf  0     10p
 
@@ -28,7 +30,7 @@ einp  drvp  cm    vid   0     0.5
 einn  drvn  cm    vid   0     -0.5
 rsp   drvp  inp   1k
 rsn   drvn  inn   1k
-xol   vdda  0 inp inn out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xol   vdda  0 inp inn out vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

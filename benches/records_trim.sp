@@ -9,11 +9,13 @@
 
 .param code_n = 16 code_p = 16
 
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 vcm   cm    0     {vdd/2}
 rsp   cm    inp   1k
-xdut  vdda  0 inp inn out tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 opamp_rrio
+xdut  vdda  0 inp inn out tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

@@ -5,20 +5,22 @@
 .include spice/opamp_rrio.spice
 
 * supply and inputs ramp together, the dc values serve the reference op
+.param lp = 0
 vdd   vdda  0     dc {vdd}     pwl(0 0 1m {vdd})
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     dc {vdd/2}   pwl(0 0 1m {vdd/2})
 vlo   srclo 0     dc {vdd/4}   pwl(0 0 1m {vdd/4})
 vhi   srchi 0     dc {3*vdd/4} pwl(0 0 1m {3*vdd/4})
 
 * follower at VDDA/4
 rspa  srclo inpa  1k
-xa    vdda  0 inpa outa outa vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xa    vdda  0 inpa outa outa vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rla   outa  mid   50k
 cla   outa  0     10p
 
 * follower at 3 VDDA/4
 rspb  srchi inpb  1k
-xb    vdda  0 inpb outb outb vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xb    vdda  0 inpb outb outb vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rlb   outb  mid   50k
 clb   outb  0     10p
 

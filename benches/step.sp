@@ -5,11 +5,13 @@
 .include spice/opamp_rrio.spice
 
 * stimulus of the settle bench
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 vsrc  src   0     pwl(0 {vdd/2-0.5} 2u {vdd/2-0.5} 2.01u {vdd/2+0.5} 6u {vdd/2+0.5} 6.01u {vdd/2-0.5})
 rsp   src   inp   1k
-xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

@@ -32,16 +32,29 @@ IMPOSSIBLE_MV = 1e6
 TREF_RATIO_MIN = 0.9
 TREF_RATIO_MAX = 1.1
 
-MEASURED = ("nominal_step_n_mv", "nominal_step_p_mv", "untrimmed_n_mv", "untrimmed_p_mv",
-            "out_shift_n_mv", "out_shift_p_mv")
-TRIMMED = ("code_n", "code_p", "trimmed_n_mv", "trimmed_p_mv", "sweep_span_mv",
-           "cold_n_mv", "cold_p_mv", "hot_n_mv", "hot_p_mv", "repeat_n_mv")
-STEPS = ("nominal_step_n_cold_mv", "nominal_step_p_cold_mv",
-         "nominal_step_n_hot_mv", "nominal_step_p_hot_mv")
+# A point is one pair at its own end in one mode, low power where it ends in _lp
+POINTS = ("n", "p", "n_lp", "p_lp")
+MODES = ("", "_lp")
+
+MEASURED = (tuple(f"nominal_step_{point}_mv" for point in POINTS)
+            + tuple(f"untrimmed_{point}_mv" for point in POINTS)
+            + tuple(f"out_shift_{point}_mv" for point in POINTS))
+FIRST_PASS = ("code_n_lp_first", "code_p_lp_first",
+              "trimmed_n_lp_first_mv", "trimmed_p_lp_first_mv")
+TRIMMED = (tuple(f"code_{point}" for point in POINTS)
+           + FIRST_PASS
+           + ("step_n_lp_sample_mv", "step_p_lp_sample_mv")
+           + tuple(f"{kind}_{point}_mv" for kind in ("trimmed", "cold", "hot", "cross")
+                   for point in POINTS)
+           + ("sweep_span_mv", "repeat_n_mv"))
+STEPS = tuple(f"nominal_step_{point}_{end}_mv" for point in POINTS for end in ("cold", "hot"))
 
 TEMPERATURES = ("27", "m40", "125")
-BEFORE_TRIM = ("mid_n", "mid_p")
-AFTER_TRIM = ("trimmed_n", "trimmed_p", "cold_n", "cold_p", "hot_n", "hot_p", "repeat_n")
+BEFORE_TRIM = tuple(f"mid_{point}" for point in POINTS)
+FIRST_TRIM = ("first_n_lp", "first_p_lp")
+AFTER_TRIM = (tuple(f"{kind}_{point}" for kind in ("trimmed", "cross", "cold", "hot")
+                    for point in POINTS)
+              + ("repeat_n",))
 SOLVED = re.compile(r"op_(\w+)_solved")
 
 
@@ -56,11 +69,15 @@ class BenchError(RuntimeError):
 def run_session(directory):
     top = directory / "trim_top.sp"
     top.write_text("* trim of one mismatch sample\n"
+                   ".control\n"
+                   f"set trim_dir = \"{directory.resolve()}\"\n"
+                   ".endc\n"
                    f".include {os.environ['SIGNOFF_HEADER']}\n"
                    f".include {os.environ['SIGNOFF_NETLIST']}\n"
                    f".include {ROOT / 'spice' / 'opamp_rrio.spice'}\n"
                    f".include {DECK}\n")
-    (directory / "codes.cir").unlink(missing_ok=True)
+    for name in ("codes.cir", "corrected.cir"):
+        (directory / name).unlink(missing_ok=True)
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run(["ngspice", "-b", top.name], cwd=directory, env=environment,
                             capture_output=True, text=True)
@@ -72,16 +89,27 @@ def run_session(directory):
 # Operating points
 # ------------------------------------------------------------------------------
 
-def expected_points(mismatch, trimmed=True):
-    """Operating points of one session. A mismatch sample takes its DAC steps
-    at 27 C alone, and a refused sample ends before the trimmed points."""
+def expected_points(mismatch, accepted=2):
+    """Operating points of one session, in which the trim routine accepted
+    the sample on its first `accepted` calls. A mismatch sample takes its DAC
+    steps at 27 C alone, and a refusal ends the session."""
     temperatures = TEMPERATURES[:1] if mismatch else TEMPERATURES
-    points = [f"code{code}_{pair}_{celsius}"
-              for code in (0, 31) for celsius in temperatures for pair in ("n", "p")]
+    points = [f"code{code}_{point}_{celsius}"
+              for code in (0, 31) for celsius in temperatures for point in POINTS]
     points += BEFORE_TRIM
-    if trimmed:
+    if accepted >= 1:
+        points += FIRST_TRIM
+    if accepted >= 2:
         points += AFTER_TRIM
     return points
+
+
+def accepted_calls(values, message):
+    """Calls of the trim routine that accepted the sample. The deck prints
+    the codes of the first call before it makes the second."""
+    if message is None:
+        return 2
+    return 1 if "code_n" in values else 0
 
 
 def point_fault(values, point):
@@ -132,39 +160,63 @@ def require(values, names):
         raise BenchError("kept the deck's preset, so not measured: " + ", ".join(preset))
 
 
-def step_drift_pct(values):
-    """Worst change of a DAC step at -40 C or 125 C against its 27 C value."""
-    require(values, ("nominal_step_n_mv", "nominal_step_p_mv") + STEPS)
+def step_drift_pct(values, mode=""):
+    """Worst change of a DAC step at -40 C or 125 C against its 27 C value,
+    in one mode."""
+    pairs = [f"{pair}{mode}" for pair in ("n", "p")]
+    require(values, [f"nominal_step_{point}_mv" for point in pairs]
+            + [f"nominal_step_{point}_{end}_mv" for point in pairs for end in ("cold", "hot")])
     worst = 0.0
-    for pair in ("n", "p"):
-        reference = values[f"nominal_step_{pair}_mv"]
+    for point in pairs:
+        reference = values[f"nominal_step_{point}_mv"]
         if reference == 0:
-            raise BenchError(f"the 27 C step of the {pair.upper()}MOS DAC is zero")
+            raise BenchError(f"the 27 C step nominal_step_{point}_mv is zero")
         for end in ("cold", "hot"):
-            change = 100 * abs(values[f"nominal_step_{pair}_{end}_mv"] / reference - 1)
+            change = 100 * abs(values[f"nominal_step_{point}_{end}_mv"] / reference - 1)
             worst = max(worst, change)
     return worst
 
 
+def worst_magnitude(values, names):
+    return max(abs(values[name]) for name in names)
+
+
 def figures(values, vdd):
     require(values, MEASURED + TRIMMED)
-    if max(abs(values["out_shift_n_mv"]), abs(values["out_shift_p_mv"])) > OUTPUT_SHIFT_MAX_MV:
+    shift = worst_magnitude(values, [f"out_shift_{point}_mv" for point in POINTS])
+    if shift > OUTPUT_SHIFT_MAX_MV:
         raise BenchError(f"the output left VDDA/2 by more than {OUTPUT_SHIFT_MAX_MV} mV")
     if abs(values["repeat_n_mv"] - values["untrimmed_n_mv"]) > REPEAT_TOLERANCE_MV:
         raise BenchError("the mid-code offset changed between resets, so the "
                          "sample did not keep one mismatch draw")
+
+    # Low-power codes that the correction kept were measured twice on one
+    # draw. Both codes must be kept, because either DAC moves the offset at
+    # the other pair's end by up to 0.06 mV a code.
+    if all(values[f"code_{pair}_lp"] == values[f"code_{pair}_lp_first"] for pair in ("n", "p")):
+        for pair in ("n", "p"):
+            change = values[f"trimmed_{pair}_lp_mv"] - values[f"trimmed_{pair}_lp_first_mv"]
+            if abs(change) > REPEAT_TOLERANCE_MV:
+                raise BenchError(f"trimmed_{pair}_lp_mv changed by {change:.6g} mV on the "
+                                 "kept codes, so the sample did not keep one mismatch draw")
     if vdd <= 0:
         raise BenchError(f"supply {vdd} V is not positive")
     span = values["sweep_span_mv"]
     if span <= 0:
-        raise BenchError(f"the offset span over the common-mode ramp is {span:.6g} mV, not positive")
-    return {
-        "vos_untrimmed_mv": max(abs(values["untrimmed_n_mv"]), abs(values["untrimmed_p_mv"])),
-        "vos_trimmed_mv": max(abs(values["trimmed_n_mv"]), abs(values["trimmed_p_mv"])),
-        "vos_temperature_mv": max(abs(values[name]) for name in
-                                  ("cold_n_mv", "cold_p_mv", "hot_n_mv", "hot_p_mv")),
-        "cmrr_db": 20 * math.log10(1000 * vdd / span),
-    }
+        raise BenchError(f"the offset span over the common-mode ramp is {span:.6g} mV, "
+                         "not positive")
+
+    # the cross figures of a mode are taken on the other mode's codes
+    results = {}
+    for mode in MODES:
+        pairs = (f"n{mode}", f"p{mode}")
+        for kind in ("untrimmed", "trimmed", "cross"):
+            names = [f"{kind}_{point}_mv" for point in pairs]
+            results[f"vos_{kind}{mode}_mv"] = worst_magnitude(values, names)
+        names = [f"{end}_{point}_mv" for end in ("cold", "hot") for point in pairs]
+        results[f"vos_temperature{mode}_mv"] = worst_magnitude(values, names)
+    results["cmrr_db"] = 20 * math.log10(1000 * vdd / span)
+    return results
 
 
 def report(values, names):
@@ -180,8 +232,9 @@ def refusal(log):
     return None
 
 
-def judge(values, faults, message, status):
-    """Prints the figures of a clean session and returns the exit status."""
+def judge(values, faults, message, status, steps=False):
+    """Prints the figures of a clean session and returns the exit status.
+    With steps, the session ran without mismatch and gives the step drift."""
     if faults:
         for point, fault in faults.items():
             print(f"trim bench: operating point {point}: {fault}", file=sys.stderr)
@@ -192,6 +245,7 @@ def judge(values, faults, message, status):
 
     # a refused sample still shows its offsets, then fails
     if message:
+        report(values, FIRST_PASS)
         print(f"trim bench: the trim routine refused this sample: {message}", file=sys.stderr)
         return 1
     if status != 0:
@@ -200,9 +254,10 @@ def judge(values, faults, message, status):
 
     try:
         results = figures(values, float(os.environ["SIGNOFF_VDD"]))
-        if all(name in values for name in STEPS):
+        if steps:
             report(values, STEPS)
             results["trim_step_drift_pct"] = step_drift_pct(values)
+            results["trim_step_drift_lp_pct"] = step_drift_pct(values, "_lp")
     except (BenchError, KeyError, ValueError) as error:
         report(values, TRIMMED)
         print(f"trim bench: {error}", file=sys.stderr)
@@ -219,9 +274,9 @@ def main():
     status, values, log = run_session(directory)
     message = refusal(log)
 
-    points = expected_points(mismatch, trimmed=message is None)
+    points = expected_points(mismatch, accepted_calls(values, message))
     faults, lowest = check_points(values, points)
-    result = judge(values, faults, message, status)
+    result = judge(values, faults, message, status, steps=not mismatch)
     print(f"op_failed = {len(faults)}")
     if lowest is not None:
         print(f"tref_ratio_min = {lowest:.6g}")

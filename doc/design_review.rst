@@ -5,7 +5,7 @@ BOARAIL opamp_rrio: design review record
 1. Findings
 ===========
 
-The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The findings F1 to F10 were raised on the first cut of the whole circuit, run at the five corners and at seven crossings. G1 to G4 were raised on the evidence of the signed-off build, with its core drawn, and H2 and H5 in the review of the plan's later work. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
+The plan of the amplifier was reviewed against the specification before design work started, and a second set of cases was raised later from the plan alone. The findings F1 to F10 were raised on the first cut of the whole circuit, run at the five corners and at seven crossings. G1 to G4 were raised on the evidence of the signed-off build, with its core drawn, H1 to H5 in the review of the plan's later work, and E1, E2, J3, J6 and J7 in the review of the evidence repairs and the plan's modes. The table below keeps each finding with its failing case, its severity, the fix taken, and the test or run that covers it. A finding marked pending has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -150,14 +150,54 @@ The plan of the amplifier was reviewed against the specification before design w
      - The datasheet lacked the figures that microcontroller users compare: noise density, supply rejection, slew rate, short-circuit current, recovery from an ADC sampling capacitor, power-down and the macro's area.
      - Minor
      - Characterization benches in ``benches/characterize/``, plain decks run by ``make characterize`` outside CI, with an area estimate from ``benches/characterize/area.py``. ``doc/characterization.md`` gives every figure for the class-A stage and for the class-AB stage that replaced it, each with its run, and the datasheet states them. The follower distortion became a sign-off row (``follower_thd``). There is no power-down pin yet, so the datasheet states no off current.
-     - ``doc/characterization.md`` and the datasheet's section 6, each figure naming its run.
+     - ``doc/characterization.md`` and the datasheet's section 7, each figure naming its run.
+   * - H1
+     - Holding gm/ID at 10 /V at a quarter of the current needs W/L of about 0.48 at -40 C, which doubles the normal-mode overdrive, so the two switches would overlap at 3.0 V ``ss_cold``.
+     - Serious
+     - The pairs keep their normal-mode sizes. In low-power mode each tail mirror loses part of its copies instead, the PMOS mirror a whole copy (1:2.33) and the NMOS mirror half of one (1:2.92), the ratios that put the end plateaus nearest mid-supply (design notes, section 54).
+     - ``stage_headroom`` at ``ss_cold``, ``ugf_flatness`` and ``ugf_flatness_lp`` at every corner, ``core_gm_flatness`` on the core, in the sign-off run of design note 60.
    * - H2
      - The class-AB gates sit inside the summing circuit's stacks at ``ff_hot``: with the output devices near threshold, xn idles about 0.69 V above ground and xp 0.75 V below VDDA, and the output branch's bottom cascode read V_DS - V_Dsat = -0.17 V there, with ``dc_gain`` at 30.5 dB.
      - Serious
      - Fold sources 216/2 over 3 kOhm a side (half the degeneration drop, four times the area), wider output-branch cascodes (72/1 and 180/1), cascode bias stacks that hold the fold source and the top mirror just clear of triode, and output devices at L = 0.8 um for the second stage's gain. The control holds the idle device at about 0.85 of its quiescent current while the other drives (design notes, section 49).
      - Project rows ``output_cascode_margin`` (every corner) and ``output_cascode_margin_3v0`` (3.0 V ``ff_hot``) from ``benches/output_op.sp``, which reads the cascodes from replicas of the drawn fingers with the follower output at 0.15 V and at VDDA - 0.15 V, and ``dc_gain`` at every corner on the extracted core.
+   * - H3
+     - At a quarter of the current the UGF halves while gm2 falls more, Rz set for the normal gm2 moves the zero out and the folding and mirror poles fall, for about 28 deg to 47 deg of phase margin.
+     - Serious
+     - The output stage runs at half its current in low-power mode, Rz is three times longer, 15 % of each Miller capacitor is switched out, and the cascode bias and the summing circuit's degeneration scale with the mode so the folding nodes stay clear of triode (design notes, section 54).
+     - ``phase_margin_lp``, ``dc_gain_lp`` and ``ugf_min_lp`` at every corner on the extracted core, in the sign-off run of design note 60.
+   * - H4
+     - One set of trim codes cannot hold 0.5 mV in both modes, because each sample's offset moves between modes.
+     - Serious
+     - The trim bench measures both modes in one session per sample and the routine returns four codes. The low-power codes get one correction pass from the sample's own step (design notes, section 56).
+     - ``offset_trimmed_lp`` and ``offset_over_temperature_lp`` over 30 samples, the mode-change rows with the codes switched with ``lp``, and the stretch rows ``offset_other_codes`` and ``offset_other_codes_lp``, which print the offset with the other mode's codes (sign-off run of design note 60).
    * - H5
      - With the pair gm about halved, the summing circuit's offset shares double, and the untrimmed sigma would pass 2.6 mV at VDDA, beyond what keeps the worst of 30 samples inside the trim span's shorter side of 9.75 mV.
      - Serious
      - Top mirror redrawn at 300/2.25 (same W/L, 2.25 times the area) instead of more degeneration, which would take headroom from the output branch. ``make offset-budget`` on the resized pairs gave 3.15 mV at VDDA before and 2.26 mV, 2.10 mV and 2.56 mV at 0 V, VDDA/2 and VDDA after (design notes, section 41).
      - ``offset_untrimmed``, ``offset_trimmed`` and ``offset_over_temperature`` over 30 samples, and ``make offset-budget`` outside CI. The untrimmed offset reached 5.99 mV over the 30 samples in the run of design note 44, inside the trim span, and ``offset_trimmed`` read 0.404 mV.
+   * - J3
+     - Scaling the multiplier's output ratios leaves the multiplier and ``input_bias`` at full current, and switching Rb alone still gave about 101 uA to 103 uA with the guard string unscaled.
+     - Serious
+     - Rb is switched, the guard string is scaled with ``lp``, and the trim DACs were redesigned as sign-magnitude DACs with gated cells, which cut the trim path from 67 uA to 7 uA in both modes (design notes, sections 54 and 55).
+     - ``supply_current_lp`` from a transient at tt, and ``supply_blocks_lp``, whose bench ``benches/idd_blocks.sp`` prints every block's own supply current (sign-off run of design note 60).
+   * - J6
+     - The summing circuit's share of the offset doubles in low-power mode, so the untrimmed sigma could reach 4.9 mV and the worst of 30 samples fall outside the trim span.
+     - Minor
+     - The fold, fold-reference and top-mirror degeneration is four times longer in low-power mode, with the cascode bias alike (design notes, section 54).
+     - ``offset_untrimmed_sigma_n``, ``offset_untrimmed_sigma_p``, ``offset_untrimmed_sigma_n_lp`` and ``offset_untrimmed_sigma_p_lp``, the sigma over 30 samples at each end in each mode, at most 2.6 mV (sign-off run of design note 60).
+   * - J7
+     - An NMOS Rz switch on the PMOS-gate side has about 1.15 V of gate drive against 1.56 V of threshold at ``ss_cold`` and 3.0 V, and stays open.
+     - Minor
+     - The switches on the xp side are PMOS (gate ``lp``), those on the xn side NMOS (gate ``lpb``). The PMOS Rz switch is 40/0.5 um, about 0.24 kOhm at tt, and the fixed Rz segment is shortened by its on-resistance.
+     - ``phase_margin`` and ``phase_margin_lp`` at ``ss_cold`` on the extracted core (sign-off run of design note 60).
+   * - E1
+     - The model bench carried its own Levenberg-Marquardt solver.
+     - Minor
+     - ``scipy.optimize.least_squares`` with bounds, SciPy pinned in ``requirements.txt`` (design notes, section 57).
+     - The model bench's tests and ``model_agreement`` and ``model_agreement_lp`` at every corner (sign-off run of design note 60).
+   * - E2
+     - The model's records, defaults and plots predated its block-bench parameters.
+     - Minor
+     - The model's defaults in both modes are the fitted values of the model bench at tt, with the command named in the model file, and the records and plots are redrawn from the sign-off run of design note 60.
+     - ``doc/records.md`` and the datasheet's plots, each naming its run.

@@ -177,8 +177,10 @@ class Mos:
             canvas.cuts(LICON, sx + 0.06, y0 + 0.14, sx + SD - 0.06, top - 0.14, LICON_PITCH)
             canvas.rect(LI, cx - 0.085, y0 - 0.02, cx + 0.085, top + 0.02)
             if k % 2 == 0:
-                canvas.cuts(MCON, cx - 0.085, y0 + 0.1, cx + 0.085, top - 0.3, MCON_PITCH)
-                canvas.rect(MET1, cx - 0.115, y0 + 0.04, cx + 0.115, top - 0.24)
+                # On a narrow unit the source stub keeps one whole mcon.
+                stub = max(top - 0.3, y0 + 0.1 + CUT)
+                canvas.cuts(MCON, cx - 0.085, y0 + 0.1, cx + 0.085, stub, MCON_PITCH)
+                canvas.rect(MET1, cx - 0.115, y0 + 0.04, cx + 0.115, stub + 0.06)
                 pins.append(Pin(self.source, cx, y0 + 0.2, False))
             else:
                 canvas.cuts(MCON, cx - 0.085, y0 + 0.1, cx + 0.085, top - 0.1, MCON_PITCH)
@@ -391,13 +393,14 @@ def draw_ring(canvas, outer, kind):
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-PORTS = ["vdda", "vssa", "inp", "inn", "xp", "xn", "ap", "an", "ibn", "ibp", "refn", "refp", "vcn", "vcp",
-         "dn3", "dp3", "sna", "snb", "spa", "spb"]
+PORTS = ["vdda", "vssa", "inp", "inn", "xp", "xn", "ap", "an", "ibn", "ibp", "refn", "refp",
+         "vcn", "vcp", "dn3", "dp3", "sna", "snb", "spa", "spb", "lp"]
 
 # Bus order, left to right. Supplies stand between the inputs and x.
-BUS_ORDER = ["inp", "inn", "vssa", "refn", "refp", "sna", "snb", "spa", "spb", "sn", "sp",
-             "dn3", "dp3", "ibn", "ibp", "gf", "sgf1", "fna", "fnb", "fpa", "fpb", "vcn", "vcp",
-             "ta", "tb", "sfa", "sfb", "an", "ap", "vdda", "xp", "xn"]
+BUS_ORDER = ["inp", "inn", "vssa", "lp", "lpb", "refn", "refp", "sna", "snb", "spa", "spb",
+             "sn", "sp", "dn3", "dp3", "ibn", "ibp", "gf", "sgf1", "ngf", "fna", "fnb", "fpa",
+             "fpb", "vcn", "vcp", "ta", "tb", "tva", "tvb", "sfa", "sfb", "nfa", "nfb", "an",
+             "ap", "vdda", "xp", "xn"]
 
 
 def n(w, l, nf, d, g, s):
@@ -433,9 +436,16 @@ def groups():
         [pd, pb, pa, pa, pb, pd]])
 
     # NMOS tail mirror (unit in the middle of its three copies), tail and
-    # reference, fold sources around their reference, cascodes
+    # reference, fold sources around their reference, cascodes. The copy
+    # finger right of the unit is the half copy that lp opens. Its switch
+    # has n3s on its source strips, so that n3s stays in the channel under
+    # the row. The switches that short the low-power fold degeneration sit
+    # at the end of the short tail row.
     nmu = n(4, 2, 1, "dn3", "dn3", "vssa")
     nmc = n(4.665, 2, 1, "sn", "dn3", "vssa")
+    nms = n(4.665, 2, 1, "sn", "dn3", "n3s")
+    nls = n(3.335, 0.5, 3, "vssa", "lpb", "n3s")
+    nib = n(0.5, 0.5, 1, "lpb", "lp", "vssa")
     nr = n(4, 2, 1, "ibn", "ibn", "vssa")
     nt = n(4, 2, 1, "sn", "ibn", "vssa")
     n4 = n(4, 2, 1, "vssa", "vssa", "vssa")
@@ -446,15 +456,24 @@ def groups():
     ca = n(12, 1, 3, "an", "vcn", "fna")
     cb = n(12, 1, 3, "xn", "vcn", "fnb")
     cd = n(12, 1, 2, "vssa", "vssa", "vssa")
+    fla = n(4, 0.5, 10, "nfa", "lpb", "vssa")
+    flb = n(4, 0.5, 10, "nfb", "lpb", "vssa")
+    flr = n(3.325, 0.5, 4, "ngf", "lpb", "vssa")
     n_sub = Group("n_sub", "p", "vssa", [
-        [n4, nmc, nmc, nmc, nmu, nmu, nmc, nmc, nmc, n4],
-        [n4, nr, nt, nt, nr, n4],
+        [n4, nmc, nmc, nmc, nmu, nmu, nms, nmc, nmc, n4, nls, nib],
+        [n4, nr, nt, nt, nr, n4, fla, flb, flr],
         [fd, fr, fa, fb, fb, fa, fr, fd],
         [cd, ca, cb, cb, ca, cd]])
 
-    # PMOS tail mirror, references, cascodes and the top mirror
+    # PMOS tail mirror, references, cascodes and the top mirror. The outer
+    # copy pair is the one that lp opens, so the copies left on sit beside
+    # the unit. The top mirror's low-power switches share the lp track of
+    # the mirror row.
     pmu = p(10, 2, 2, "dp3", "dp3", "vdda")
     pmc = p(11.665, 2, 2, "sp", "dp3", "vdda")
+    pms = p(11.665, 2, 2, "sp", "dp3", "p3s")
+    pls = p(10, 0.5, 4, "vdda", "lp", "p3s")
+    pib = p(1, 0.5, 1, "lpb", "lp", "vdda")
     pr = p(10, 2, 2, "ibp", "ibp", "vdda")
     pt = p(10, 2, 2, "sp", "ibp", "vdda")
     pf = p(10, 2, 2, "gf", "ibp", "vdda")
@@ -465,8 +484,10 @@ def groups():
     ta = p(18.75, 2.25, 4, "fpa", "ap", "ta")
     tb = p(18.75, 2.25, 4, "fpb", "ap", "tb")
     td = p(18.75, 2.25, 4, "vdda", "vdda", "vdda")
+    tla = p(10, 0.5, 12, "tva", "lp", "vdda")
+    tlb = p(10, 0.5, 12, "tvb", "lp", "vdda")
     p_sub = Group("p_sub", "n", "vdda", [
-        [p10, pmc, pmc, pmc, pmu, pmu, pmc, pmc, pmc, p10],
+        [p10, pms, pmc, pmc, pmu, pmu, pmc, pmc, pms, p10, pls, pib, tla, tlb],
         [p10, pr, pt, pf, pf, pt, pr, p10],
         [tcd, tca, tcb, tcb, tca, tcd],
         [td, ta, tb, tb, ta, td],
@@ -478,17 +499,41 @@ def groups():
         return [Resistor(9, a, a2), Resistor(9, b, b2), Resistor(9, b, b2),
                 Resistor(9, a, a2), Resistor(9, common, a2), Resistor(9, common, b2),
                 Resistor(9, common, b2), Resistor(9, common, a2)]
-    fold = [Resistor(26, "sfa", "sfa2"), Resistor(26, "sfb", "sfb2"),
-            Resistor(26, "vssa", "sfb2"), Resistor(26, "vssa", "sfa2")]
+    fold = [Resistor(52, "sfa", "sfa2"), Resistor(52, "sfb", "sfb2"),
+            Resistor(52, "sfb", "sfb2"), Resistor(52, "sfa", "sfa2"),
+            Resistor(52, "nfa", "sfa2"), Resistor(52, "nfb", "sfb2"),
+            Resistor(52, "nfb", "sfb2"), Resistor(52, "nfa", "sfa2")]
     fold_ref = [Resistor(26, "sgf1", "sgf2"), Resistor(26, "sgf3", "sgf2"),
                 Resistor(26, "sgf3", "sgf4"), Resistor(26, "sgf5", "sgf4"),
-                Resistor(26, "sgf5", "sgf6"), Resistor(26, "vssa", "sgf6")]
-    top = [Resistor(110, "ta", "vdda"), Resistor(110, "tb", "vdda"),
-           Resistor(110, "tb", "vdda"), Resistor(110, "ta", "vdda")]
+                Resistor(26, "sgf5", "sgf6"), Resistor(26, "ngf", "sgf6")]
+
+    # low-power extensions of the fold and its reference
+    fold_low = [Resistor(78, "nfa", "nfa3"), Resistor(78, "nfb", "nfb3"),
+                Resistor(78, "vssa", "nfb3"), Resistor(78, "vssa", "nfa3")]
+    fold_ref_low = [Resistor(78, "ngf", "ngf2"), Resistor(78, "ngf3", "ngf2"),
+                    Resistor(78, "ngf3", "ngf4"), Resistor(78, "ngf5", "ngf4"),
+                    Resistor(78, "ngf5", "ngf6"), Resistor(78, "vssa", "ngf6")]
+
+    # Top mirror, with its low-power extensions placed A1 B1 B2 A2 A3 B3 in
+    # the same row. The short cells fill the free height beside the long
+    # ones, because a row of their own would make the resistors taller than
+    # the transistors.
+    top = [Resistor(106, "ta", "tam"), Resistor(106, "tb", "tbm"),
+           Resistor(106, "tb", "tbm"), Resistor(106, "ta", "tam"),
+           Resistor(106, "ta", "tam"), Resistor(106, "tb", "tbm"),
+           Resistor(106, "tb", "tbm"), Resistor(106, "ta", "tam"),
+           Resistor(106, "tva", "tam"), Resistor(106, "tvb", "tbm"),
+           Resistor(106, "tvb", "tbm"), Resistor(106, "tva", "tam"),
+           Resistor(106, "tva", "tam"), Resistor(106, "tvb", "tbm"),
+           Resistor(106, "tvb", "tbm"), Resistor(106, "tva", "tam")]
+    top_low = [Resistor(55, "tva2", "tva"), Resistor(55, "tvb2", "tvb"),
+               Resistor(55, "tvb2", "tvb3"), Resistor(55, "tva2", "tva3"),
+               Resistor(55, "vdda", "tva3"), Resistor(55, "vdda", "tvb3")]
     resistors = Group("resistors", "p", "vssa", [
         pair_side("sna", "snb", "sna2", "snb2", "sn") + pair_side("spa", "spb", "spa2", "spb2", "sp"),
         fold + fold_ref,
-        top])
+        fold_low + fold_ref_low,
+        top + top_low])
     return [n_sub, n_pair, p_pair, p_sub], [resistors]
 
 

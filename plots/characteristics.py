@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # rows run on the model, every other row on the extracted core
-MODEL_ROWS = {"model_agreement"}
+MODEL_ROWS = {"model_agreement", "model_agreement_lp"}
 
 
 class TableError(RuntimeError):
@@ -75,8 +75,10 @@ def worst(row, points):
 
 
 def typical(points):
+    # a row run at other parameters names them after the corner, as "tt lp=1"
     for where, value, _ in points:
-        if where == "tt":
+        corner, *settings = where.split()
+        if corner == "tt" and all("=" in setting for setting in settings):
             return value
     return statistics.median(value for _, value, _ in points)
 

@@ -5,7 +5,11 @@
 * xp and xn are the summing circuit's output branch, ap and an its mirror
 * branch.
 
-.subckt output_stage vdda vssa xp xn ap an out ibo iset
+.subckt output_stage vdda vssa xp xn ap an out ibo iset lp
+
+* mode inverter
+xmib  lpb   lp    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static pin, minimum size
+xmip  lpb   lp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Output devices and sense copies
@@ -27,10 +31,16 @@ xmdr  vr    vr    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2   ad=1.16 
 * The set point is 1.1 uA from the temperature-flat trim reference and
 * 0.73 uA from the bias. A flat set point alone left gm2 behind the input gm
 * at ff_hot and cost the phase margin there, and the bias alone gave 1.9 times
-* the tt quiescent current.
+* the tt quiescent current. In low-power mode each share is halved, the
+* trim-reference share by a second diode and the bias share by doubling its
+* copy of a quarter of ibo.
 xmsd  iset  iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ one trim-reference unit, 0.8 uA
+xmsd2 iset  iset  sd2   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ second diode in low-power mode, which halves the trim-reference share
+xmsl2 sd2   lp    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58    $ open in normal mode, so the set point is as without it
 xmsr1 vr    iset  vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1.4  l=2   ad=0.406 as=0.406 pd=3.38   ps=3.38
 xmsr2 vr    ibo   vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.58 l=2   ad=0.168 as=0.168 pd=1.74   ps=1.74
+xmsr4 vr    ibo   sr4   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=0.58 l=2   ad=0.168 as=0.168 pd=1.74   ps=1.74    $ on in low-power mode, where ibo is a quarter
+xmsl4 sr4   lp    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Minimum selector and control amplifier
@@ -76,11 +86,23 @@ xman2 ap    vgn   an    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1   ad=2.9  
 * Miller compensation from both gates
 * ------------------------------------------------------------------------------
 * The two branches act as one of 2.5 pF with Rz/2 while xp and xn move
-* together.
-xrzp  xp    zp    vssa  sky130_fd_pr__res_high_po w=1 l=45                                           $ 15 kOhm, left-half-plane zero near 1.5 times the UGF at ff_hot
-xccp  zp    out   sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9                                           $ 1.25 pF, UGF 5 MHz at tt, 3.3 MHz at sf_hot
-xrzn  xn    zn    vssa  sky130_fd_pr__res_high_po w=1 l=45
-xccn  zn    out   sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
+* together. In low-power mode 15 % of each capacitor is taken off and Rz
+* triples, which keeps the UGF above 1.5 MHz with the input gm at about
+* 0.4 of its normal value and the phase margin above 55 deg at ff_hot.
+xrzp  xp    zp1   vssa  sky130_fd_pr__res_high_po w=1 l=44.3                                         $ 15 kOhm with its switch, left-half-plane zero near 1.5 times the UGF at ff_hot
+xrzpl zp1   zp    vssa  sky130_fd_pr__res_high_po w=1 l=90                                           $ added in low-power mode, where gm2 is about half, three times Rz for the phase margin with the smaller Cc
+xmzp  zp1   lp    zp    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ PMOS, since xp sits near 1.85 V at ss_cold and 3.0 V, 0.24 kOhm at tt
+xccp  zp    out   sky130_fd_pr__cap_mim_m3_1 w=22.96 l=22.96                                          $ 1.06 pF in both modes
+xccpl cp    out   sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65                                            $ 0.19 pF more in normal mode, 1.25 pF for a UGF of 5 MHz at tt
+xmcp  cp    lp    zp    vdda  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ its zero with 0.19 pF lies above 1 GHz
+xmgp  cp    lp    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ holds the idle plate, so the output cannot pump it past a rail
+xrzn  xn    zn1   vssa  sky130_fd_pr__res_high_po w=1 l=44.3
+xrznl zn1   zn    vssa  sky130_fd_pr__res_high_po w=1 l=90
+xmzn  zn1   lpb   zn    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ xn idles about 0.7 V above VSSA
+xccn  zn    out   sky130_fd_pr__cap_mim_m3_1 w=22.96 l=22.96
+xccnl cn    out   sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xmcn  cn    lpb   zn    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmgn  cn    lp    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * wire estimates
 cw1   xp    vssa  20f

@@ -86,25 +86,12 @@ xms3  pg    su    g     vssa  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.29 as
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-* Each output is four stacks like the core PMOS, repeated for a 4:1 ratio,
-* into the sink diode of its DAC. The light pair degeneration needs about
-* four times the unit current of the core's own branch.
-xmona1 outn pg    on1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4:1, NMOS-pair DAC
-xmonb1 on1  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmona2 outn pg    on2   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmonb2 on2  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmona3 outn pg    on3   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmonb3 on3  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmona4 outn pg    on4   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmonb4 on4  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmopa1 outp pg    op1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9   $ 4.16:1, since the PMOS pair has the lower n
-xmopb1 op1  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
-xmopa2 outp pg    op2   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
-xmopb2 op2  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
-xmopa3 outp pg    op3   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
-xmopb3 op3  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
-xmopa4 outp pg    op4   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
-xmopb4 op4  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
+* Each output is one stack like the core PMOS into the sink diode of its
+* DAC, where it sets a cell current of about 0.2 uA.
+xmona  outn pg    on1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1, NMOS-pair DAC
+xmonb  on1  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmopa  outp pg    op1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9   $ 1.04:1, since the PMOS pair has the lower n
+xmopb  op1  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4.16 l=20 ad=1.21 as=1.21 pd=8.9  ps=8.9
 xmooa  outo pg    oo1   vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1, set point of the output stage
 xmoob  oo1  pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -39,6 +39,8 @@ def test_worst_of_a_window_is_farthest_from_its_middle():
 
 def test_typical_is_tt_or_the_median():
     assert table.typical(points(("ss_cold", 3.0), ("tt", 1.0), ("ff_hot", 2.0))) == 1.0
+    assert table.typical(points(("ss_cold lp=1", 3.0), ("tt lp=1", 1.0),
+                                ("ff_hot lp=1", 2.0))) == 1.0
     assert table.typical(points(("tt sample 1", 3.0), ("tt sample 2", 1.0),
                                 ("tt sample 3", 2.0))) == 2.0
 

@@ -82,6 +82,19 @@ def test_series_rc_and_shunt_c():
     assert fit["rms_pct"] < 1e-3
 
 
+def test_control_loop_leaves_cc_alone():
+    frequency = sweep()
+    s = 2j * np.pi * frequency
+    admittance = (s * 0.47e-12 + s * 2.7e-12 / (1 + s * 2.7e-12 * 7.3e3)
+                  - s * 0.6e-12 / (1 + s / (2 * np.pi * 8.7e3)))
+    fit = bench.fit_compensation(frequency, admittance)
+    assert fit["cc"] == pytest.approx(2.7e-12, rel=1e-3)
+    assert fit["rz"] == pytest.approx(7.3e3, rel=1e-3)
+    assert fit["c_loop"] == pytest.approx(0.6e-12, rel=1e-2)
+    assert fit["f_loop"] == pytest.approx(8.7e3, rel=1e-2)
+    assert fit["rms_pct"] < 0.1
+
+
 def test_doubled_capacitor_shows():
     frequency = sweep()
     s = 2j * np.pi * frequency
@@ -177,6 +190,47 @@ def test_pair_fit_keeps_the_pairs_apart():
     assert fit["gm_p_end"] == pytest.approx(swapped["gm_p_end"], rel=1e-3)
 
 
+def test_pair_fit_of_low_power_curve():
+    # smaller gm, earlier handovers and lower peaks, as with lp high at tt
+    low_power = dict(PAIRS, gm_n_mid=15.7e-6, gm_p_mid=16.1e-6, gm_n_end=28.7e-6,
+                     gm_p_end=30.4e-6, v_low=0.94, v_high=1.16, width_low=0.064,
+                     width_high=0.061, peak_low=0.076, peak_high=0.074)
+    fit = bench.fit_pairs(pair_points(low_power), VDD)
+    for name in ("gm_n_mid", "gm_p_mid", "gm_n_end", "gm_p_end"):
+        assert fit[name] == pytest.approx(low_power[name], rel=1e-3), name
+    assert fit["fit_max_pct"] < 0.01
+
+
+def test_pair_fit_keeps_a_flat_handover():
+    flat = dict(PAIRS, peak_low=0.0)
+    assert bench.fit_pairs(pair_points(flat), VDD)["peak_low"] == pytest.approx(0, abs=1e-3)
+
+
+def test_handover_at_the_end_of_the_range_fails():
+    # The plateau at the lower end never shows, so v_low runs onto its bound.
+    points = [(vcm, PAIRS["gm_p_end"] * (1.2 if vcm < 0.3 else 1.0), 0.5 if vcm >= 0.3 else 0.0)
+              for vcm, _, _ in pair_points(PAIRS)]
+    with pytest.raises(bench.BenchError):
+        bench.fit_pairs(points, VDD)
+
+
+def test_solver_that_does_not_converge_fails(monkeypatch):
+    stopped = bench.optimize.OptimizeResult(
+        x=np.array([1.0]), cost=0.5, success=False, active_mask=np.array([0]),
+        message="The maximum number of function evaluations is exceeded.")
+    monkeypatch.setattr(bench.optimize, "least_squares", lambda *args, **kwargs: stopped)
+    with pytest.raises(bench.BenchError, match="did not converge"):
+        bench.solve(lambda x: x, [0.0])
+
+
+def test_solver_that_ends_on_nan_fails(monkeypatch):
+    lost = bench.optimize.OptimizeResult(x=np.array([np.nan]), cost=np.nan, success=True,
+                                         active_mask=np.array([0]), message="")
+    monkeypatch.setattr(bench.optimize, "least_squares", lambda *args, **kwargs: lost)
+    with pytest.raises(bench.BenchError):
+        bench.solve(lambda x: x, [0.0])
+
+
 def test_pair_fit_without_an_nmos_pair_fails():
     points = [(vcm, gm, 0.0) for vcm, gm, _ in pair_points(PAIRS)]
     with pytest.raises(bench.BenchError):
@@ -253,3 +307,81 @@ def test_parse_keeps_numbers_only():
 def test_missing_figure_fails():
     with pytest.raises(bench.BenchError):
         bench.require({"step_n_mv": 0.65}, ("step_n_mv", "step_p_mv"), "model_trim")
+
+
+# ------------------------------------------------------------------------------
+# Low-power mode
+# ------------------------------------------------------------------------------
+
+def test_mode_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LP", raising=False)
+    assert bench.low_power_mode() is False
+    monkeypatch.setenv("SIGNOFF_LP", "1.0")
+    assert bench.low_power_mode() is True
+    monkeypatch.setenv("SIGNOFF_LP", "0")
+    assert bench.low_power_mode() is False
+    monkeypatch.setenv("SIGNOFF_LP", "0.5")
+    with pytest.raises(bench.BenchError):
+        bench.low_power_mode()
+
+
+@pytest.mark.parametrize("deck", ["model_gm.sp", "model_stage.sp", "model_ac.sp",
+                                  "model_trim.sp"])
+def test_decks_are_set_for_the_mode(tmp_path, deck):
+    high = bench.deck_in_mode(tmp_path / "high", deck, True).read_text()
+    assert ".param lp = 1\n" in high and ".param lp = 0" not in high
+    low = bench.deck_in_mode(tmp_path / "low", deck, False).read_text()
+    assert low == (bench.BENCHES / deck).read_text()
+
+
+def test_deck_without_its_mode_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "plain.sp").write_text("* plain\nvdd vdda 0 3.3\n.end\n")
+    monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.deck_in_mode(tmp_path / "run", "plain.sp", True)
+
+
+def test_bias_window_follows_the_mode():
+    values = {"bias_ua": 2.6}
+    bench.check_bias(values, ("bias_ua",), "model_gm", low_power=True)
+    bench.check_bias(values, ("bias_ua",), "model_gm")
+    values = {"bias_ua": 1.0}
+    bench.check_bias(values, ("bias_ua",), "model_gm", low_power=True)
+    with pytest.raises(bench.BenchError):
+        bench.check_bias(values, ("bias_ua",), "model_gm")
+    with pytest.raises(bench.BenchError):
+        bench.check_bias({"bias_ua": 12.0}, ("bias_ua",), "model_gm", low_power=True)
+
+
+def fitted_set(scale):
+    return {name: scale * (index + 1) for index, name in enumerate(bench.PARAMETERS)}
+
+
+def read_parameter_file(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == ".param":
+            values[fields[1]] = float(fields[3])
+    return values
+
+
+@pytest.mark.parametrize("low_power", [False, True])
+def test_parameter_file_holds_both_sets(tmp_path, low_power):
+    path = tmp_path / "model_params.inc"
+    bench.write_parameters(path, fitted_set(1e-3), "tt", VDD, low_power)
+    values = read_parameter_file(path)
+    defaults = bench.model_defaults()
+    fitted, other = ("_lp", "") if low_power else ("", "_lp")
+    assert values["vdd"] == VDD
+    for name, value in fitted_set(1e-3).items():
+        assert values[name + fitted] == pytest.approx(value, rel=1e-5)
+        assert values[name + other] == pytest.approx(defaults[name + other], rel=1e-5)
+
+
+def test_model_card_passes_every_parameter():
+    card = (bench.BENCHES / "model_dut.sp").read_text()
+    for name in bench.PARAMETERS:
+        for full in (name, name + "_lp"):
+            assert f" {full:<13} = {{{full}}}" in card, full
+    assert set(bench.model_defaults()) >= {name + "_lp" for name in bench.PARAMETERS}

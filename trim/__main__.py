@@ -7,7 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from trim.codes import TrimError, find_codes, read_measured, spice_text
+from trim.codes import (TrimError, check_first_pass, correct_codes, find_all_codes,
+                        read_first_pass, read_measured, spice_text)
 
 
 def write_spice(path, text):
@@ -22,9 +23,15 @@ def write_spice(path, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="trim", description="Select the offset trim codes of both input pairs.")
+        prog="trim",
+        description="Select the offset trim codes of both input pairs in both bias modes.")
     parser.add_argument("--measured", required=True, metavar="FILE",
-                        help="offsets at mid code and DAC steps, as 'name = value' lines")
+                        help="offsets at mid code and DAC steps in both modes, "
+                             "as 'name = value' lines")
+    parser.add_argument("--first-pass", metavar="FILE",
+                        help="low-power codes of the first pass and the offsets measured "
+                             "on them; the low-power codes are then corrected on the "
+                             "sample's own step")
     parser.add_argument("--spice", metavar="OUT",
                         help="also write the codes as an ngspice control file")
     arguments = parser.parse_args(argv)
@@ -40,15 +47,25 @@ def main(argv=None):
                 raise TrimError(f"cannot remove stale {spice}: {error}") from None
 
         values = read_measured(arguments.measured)
-        code_n, code_p = find_codes(**values)
+        codes = find_all_codes(**values)
+        title = "trim codes"
+
+        # second call, after the first low-power codes were measured
+        if arguments.first_pass:
+            first_pass = read_first_pass(arguments.first_pass)
+            check_first_pass(codes, first_pass)
+            low_power = {name: value for name, value in values.items() if "_lp_" in name}
+            codes = correct_codes(**low_power, **first_pass)
+            title = "corrected low-power trim codes"
+
         if arguments.spice:
-            write_spice(spice, spice_text(code_n, code_p))
+            write_spice(spice, spice_text(codes, title))
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 2
 
-    print(f"code_n = {code_n}")
-    print(f"code_p = {code_p}")
+    for name, value in codes._asdict().items():
+        print(f"{name} = {value:.9g}")
     return 0
 
 

@@ -3,7 +3,7 @@
 * ==============================================================================
 * Control commands for the .control block of each corner deck, which sets
 * the shell list temperatures. Currents print in nA. The push-pull current
-* is half of (into outb - into outa) and reads (code - 16) x unit.
+* is half of (into outb - into outa) and reads (code - 15.5) x unit.
 
 let nano = 1e9
 echo "vdd_v = $&vdd_deck"
@@ -70,7 +70,7 @@ foreach celsius $temperatures
     let steps = push_pull[1,31] - push_pull[0,30]
     let dnl_worst = vecmax(abs(steps / unit - 1))
     let inl_worst = vecmax(abs((push_pull - push_pull[0]) / unit - vector(32)))
-    let mid_error = push_pull[16] / unit
+    let mid_error = (push_pull[15] + push_pull[16]) / (2 * unit)
     let common_worst = vecmax(abs(common)) / unit
     if missed = 0
       echo "{$block}_unit_na = $&unit"
@@ -84,7 +84,8 @@ foreach celsius $temperatures
 * ------------------------------------------------------------------------------
 * Unit headroom
 * ------------------------------------------------------------------------------
-* |Vds| - |Vdsat| of one unit of each group, worst over codes 0 and 31
+* |Vds| - |Vdsat| of one cell of each group, worst over codes 0 and 31,
+* where every group is on
   let margin = vector(24) * 0
   let index = 0
   let missed = 0
@@ -100,13 +101,13 @@ foreach celsius $temperatures
       let missed = missed + 1
     end
     foreach block n p
-      foreach group sink4_00 sink0_00 sink_fixed_00
+      foreach group sink3_00 sink0_00 sink_sign_00
         let vds = @m.xdac_{$block}.x{$group}.msky130_fd_pr__nfet_g5v0d10v5[vds]
         let vdsat = @m.xdac_{$block}.x{$group}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
         let margin[index] = abs(vds) - abs(vdsat)
         let index = index + 1
       end
-      foreach group source4_00 source0_00 source_fixed_00
+      foreach group source3_00 source0_00 source_sign_00
         let vds = @m.xdac_{$block}.x{$group}.msky130_fd_pr__pfet_g5v0d10v5[vds]
         let vdsat = @m.xdac_{$block}.x{$group}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
         let margin[index] = abs(vds) - abs(vdsat)

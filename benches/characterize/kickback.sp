@@ -7,11 +7,13 @@
 * ------------------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------------------
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 vcm   cm    0     {vdd/2}
 rsp   cm    inp   1k
-xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

@@ -6,11 +6,13 @@
 
 * The source resistor is made noiseless so that the figure is the amplifier's
 * own. A 1 kOhm source adds 4.1 nV/sqrt(Hz) at 27 C.
+.param lp = 0
 vdd   vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 vcm   cm    0     dc {vdd/2} ac 1
 rsp   cm    inp   1k    noisy=0
-xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

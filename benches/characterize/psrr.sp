@@ -6,11 +6,13 @@
 
 * PSRR is 20 log10(1/|v(out)/v(vdda)|) in dB. The input and the load return to
 * sources referred to ground, so only VDDA carries the ripple.
+.param lp = 0
 vdd   vdda  0     dc {vdd} ac 1
+vlp   lp    0     {lp*vdd}
 vmid  mid   0     {vdd/2}
 vcm   cm    0     {vdd/2}
 rsp   cm    inp   1k
-xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xdut  vdda  0 inp out out vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 rl    out   mid   50k
 cl    out   0     10p
 

@@ -7,11 +7,13 @@
 * The follower input sits 0.5 V inside the rail opposite the short. The
 * output current is read in vsense, between the pin and the short, so that
 * the load current is left out.
+.param lp = 0
 vdd    vdda  0     {vdd}
+vlp   lp    0     {lp*vdd}
 vmid   mid   0     {vdd/2}
 vp     sp    0     {vdd-0.5}
 rsp    sp    inp   1k
-xdut   vdda  0 inp out pin vdda 0 0 0 0 vdda 0 0 0 0 opamp_rrio
+xdut   vdda  0 inp out pin vdda 0 0 0 0 vdda 0 0 0 0 lp opamp_rrio
 vsense pin   out   0
 rl     out   mid   50k
 cl     out   0     10p

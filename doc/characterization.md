@@ -122,3 +122,30 @@ The class-A figures come from one run of each command below, on commit d960c4f p
 | Section 4 | `signoff sim benches/characterize/characterize.toml slew short kickback --corner ss_cold,ff_hot -j 2 --out build/characterize_corners` | 1 min 7 s | 2 min 56 s, beside the same sign-off run |
 
 The step-limit, tolerance and harmonic checks of section 3 and the contribution summary of section 6 were separate runs of modified copies of the THD and noise decks, on the class-A design only.
+
+## 8. Low-power design
+
+The macro was characterized again after the low-power mode was added (design notes, sections 54 to 60), with `lp` low and with `lp` high, under the conditions of section 1. The figures are given in the next table.
+
+| Figure | Conditions | lp low | lp high |
+|---|---|---|---|
+| Input voltage noise density | 1 kHz, follower at VDDA/2 | 142 nV/sqrt(Hz) | 116 nV/sqrt(Hz) |
+| Input voltage noise density | 10 kHz, follower at VDDA/2 | 69.7 nV/sqrt(Hz) | 73.0 nV/sqrt(Hz) |
+| Input voltage noise density | 100 kHz, follower at VDDA/2 | 53.8 nV/sqrt(Hz) | 66.1 nV/sqrt(Hz) |
+| PSRR | 100 Hz, follower at VDDA/2 | 97.5 dB | 92.1 dB |
+| PSRR | 10 kHz, follower at VDDA/2 | 58.4 dB | 52.4 dB |
+| PSRR | 100 kHz, follower at VDDA/2 | 38.4 dB | 32.4 dB |
+| PSRR | 1 MHz, follower at VDDA/2 | 18.5 dB | 13.1 dB |
+| Slew rate, rising | input step 0.5 V to 2.8 V, 20 % to 80 % | 7.67 V/us | 2.80 V/us |
+| Slew rate, falling | input step 2.8 V to 0.5 V, 20 % to 80 % | 6.68 V/us | 2.24 V/us |
+| Short-circuit current, sourcing | input 2.8 V, output held at 0 V | 12.8 mA | 12.9 mA |
+| Short-circuit current, sinking | input 0.5 V, output held at VDDA | 12.6 mA | 12.8 mA |
+| Kickback recovery | follower at VDDA/4, VDDA/2, 3 VDDA/4 | 291, 160, 132 ns | 275, 328, 315 ns |
+| THD | 10 kHz, 0.3 V to 3.0 V, harmonics 2 to 20 | -70.1 dB (0.031 %) | -67.4 dB (0.043 %) |
+| Second and third harmonic | same sine | -85.0 dBc, -74.7 dBc | -93.2 dBc, -80.4 dBc |
+
+The flicker noise at 1 kHz is lower with `lp` high because the summing circuit's degeneration is four times longer, and the white noise is higher because the pairs run at a quarter of their current. The rising slew rate with `lp` low fell from 12.7 V/us (section 3) to 7.7 V/us. In scratch copies at tt it read 7.9 V/us with the Miller switches removed, 10.1 V/us with the push-pull DACs of the class-AB design restored as well, and 12.7 V/us with the cascode-bias switches also removed or widened to a tenth of their on-resistance, but 7.7 V/us with the sign-magnitude DACs and widened switches together. The cause was not traced further. No sign-off row covers the slew rate, and `large_step` reads 0.86 us at the worst corner against 1.5 us.
+
+The area estimate of section 5, with the same method, reads 217,840 um2 (0.218 mm2). The drawn input core takes 99,085 um2 (319.4 um by 310.3 um), and the two trim DACs 16,443 um2 each, against 25,395 um2 before.
+
+The figures come from `make characterize CHARACTERIZE_JOBS=3`, which runs the benches of section 7 once with `lp` low into `build/characterize` and once with `--at lp=1` into `build/characterize_lp`, on the working tree of design note 60 beside the model records and the plots. The slew-rate bisection used `signoff sim benches/characterize/characterize.toml slew --corner tt` in each scratch copy.

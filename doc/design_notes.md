@@ -328,3 +328,75 @@ At tt the input core draws 134 uA, the two trim DACs 56 uA, the output stage 56 
 The characterization benches of `doc/characterization.md` ran on the same design. Against the class-A stage the short-circuit sinking current rose from 0.12 mA to 12.6 mA at tt, the slew rate fell from 13.1 V/us and 9.4 V/us to 12.7 V/us and 7.4 V/us with the larger Miller capacitance (2.5 pF against 2.2 pF), the distortion stayed at -70 dB and the noise within 10 %.
 
 `.ci/run` on a clean clone of commit 4aba897, beside the shared folder with the locked limits compared and an empty HOME, took 1454 s (24 min 14 s), within the 25 minutes set for the class-AB design. Both configurations ended with `SIGNOFF PASS` (`opamp_rrio`: 36 of 36 rows in 1234 s, 4 of 4 faults in 206 s), and every figure of both equalled the run above. `make` on a fresh clone of commit 38b9734 with an empty HOME set itself up, printed both tt tables with every row met and took 689 s.
+
+## 54. Low-power mode
+
+The pin `lp` (VDDA level, high = low power) switches the macro to about a quarter of its bias current. Every switch is a 5 V kit device inside its block, and each block that needs the complement makes it with its own minimum inverter. The switches are listed below.
+
+| Block | Switch | Normal mode | Low-power mode |
+|---|---|---|---|
+| `bias` | NMOS across a `res_high_po` segment of l = 60 um in series with Rb | shorted, Rb of l = 39.9 um plus about 60 Ohm | Rb 2.5 times longer, 0.245 of the current at tt (0.241 at `ss_cold`, 0.214 at `ff_hot`) |
+| `input_bias` | NMOS across three more guard-string segments | string at about 3 uA | string four times longer, so the trip holds against the comparator sink, which follows the bias |
+| `input_bias` | NMOS and PMOS across the cascode-bias resistors | 36 kOhm and 64 kOhm | four times longer, matching the core's degeneration |
+| `input_core` | PMOS in the source of one PMOS tail-mirror copy, NMOS in the source of half an NMOS copy | 1:3.5 | PMOS mirror 1:2.33, NMOS mirror 1:2.92 |
+| `input_core` | NMOS across the fold and fold-reference extensions, PMOS across the top-mirror extensions | 3 kOhm, 9 kOhm, 3.2 kOhm | four times each |
+| `output_stage` | NMOS in the source of a second trim-reference diode and of a second bias copy | 1.1 uA from the trim reference and 0.73 uA from the bias | half of each share, the trim-reference share through two diodes and the bias share from a doubled copy of a quarter of ibo |
+| `output_stage` | PMOS (xp side) and NMOS (xn side) across a second Rz segment, and in series with 15 % of each Miller capacitor | Rz 15 kOhm, Cc 1.25 pF a gate | Rz three times, Cc 1.06 pF, the idle plate held at VSSA |
+
+The beta multiplier's devices sit near gm/ID = 10 /V, so the current does not follow 1/Rb. A transient of the bias block alone with Rb extended by 1.5, 2 and 2.5 times its length read 0.248, 0.196 and 0.163 of the normal current at tt, and 0.218, 0.169 and 0.138 at `ff_hot` (scratch bench on the bias schematic). The switch's 60 Ohm is taken back from Rb, which now reads 10.46 uA at tt with the switch on, as before.
+
+The tail mirrors were first switched by a whole copy each, as planned. With the old trim DACs the low-power UGF then read 26 % to 36 % from flat, and the same sweep with the DACs disconnected read 9.1 % at tt, so the DACs were redesigned first (note 55). With the new DACs the flatness read 10 % to 21 % (21.05 % at `ff_hot`), and `core_gm` at `ff_hot` showed the NMOS end plateau 19 % under mid-supply while the PMOS end sat within 2 %. The NMOS pair, the narrower of the two, sits deeper in moderate inversion at a quarter of its current. With half an NMOS copy switched the core's flatness read 8.4 % to 13.5 % over the corners, and with no NMOS copy switched the NMOS end still read 8.5 % low at `ff_hot` (`signoff sim signoff/input_core.toml core_gm --schematic --at lp=1`, scratch copies). The NMOS mirror therefore drops half a copy and the PMOS mirror a whole one.
+
+At a quarter of the current the V_Dsat of the fold sources and the top mirror falls only by about half while the cascode-bias drops fall by four, and `dc_gain` read 74.9 dB at `fs_hot` with the fold sources 39 mV from triode (operating-point probe on the schematic). Each cascode-bias resistor is now four times longer with lp high. The summing circuit's degeneration is switched the same way, because the untrimmed offset sigma read 3.23 mV (NMOS end) and 2.78 mV (PMOS end) in low-power mode over 30 samples against 2.54 mV and 2.38 mV in normal mode: the degenerated current errors hold while the pair gm halves. With four times the degeneration the low-power sigma read 1.60 mV and 1.47 mV, and normal mode 2.57 mV and 2.15 mV (30 samples on the schematic). The switches in the degeneration were first 20 um (fold) and 40 um (top mirror) wide, and `dc_gain` in normal mode then read 75.18 dB at `ff_hot` because their on-resistance added to the drops. At 40 um and 120 um, with the top-mirror cells shortened from l = 110 um to l = 106 um, it read 77.1 dB.
+
+The UGF in low-power mode is about 0.4 of normal, and with the full Miller capacitor the lowest UGF read 1.81 MHz at `fs_hot`. Taking 25 % of Cc off in low-power mode read 55.0 deg of phase margin at `ff_hot` with the extended degeneration, and taking 15 % off with Rz three times longer read 62.5 deg, with the lowest UGF 1.94 MHz. Four times Rz read 50.5 deg, because the lower zero lifts the UGF (coarse `ac_cm` runs on the schematic at `ff_hot`, `fs_hot` and `ss_cold`).
+
+## 55. Trim DAC supply current
+
+The push-pull trim DACs drew 57.2 uA at tt and the trim reference 10.1 uA, because every unit not steered to a pair source was dumped into a rail, and that alone would break the 100 uA low-power budget. Each DAC is now sign-magnitude with gated cells. A cell is the old unit device (6/6 sink, 12/6 source) at 0.2 uA, and two cells make one step. Bit i of d3 to d0 switches a group of 2^(i+1) sink cells and one of 2^(i+1) source cells, and one sign cell of each kind is always on. Through two series switches a path, d4 sends the sinks to outa and the sources to outb or the other way round, and with d4 low the low bits are taken complemented, so no XOR gate is needed. A group with both paths open lets its drain fall to its rail and draws nothing. The code maps to (code - 15.5) steps, which moves the zero by half a step. The trim routine does not depend on where the zero lies. Each trim-reference output is one stack (0.8 uA, and 1.04:1 for the PMOS pair).
+
+At tt and mid code the DACs draw 1.0 uA each (7.2 uA at codes 0 and 31) and the reference 5.2 uA, and `idd` read 260.8 uA against 317 uA. `dac_linearity` read 0.117 % (0.0032 % before, from the source cells running 3.8 % above the sinks in the PMOS-pair DAC, which does not touch the difference step), the step drift 0.69 %, and over 30 samples the trimmed offset 0.358 mV and the offset over temperature 1.76 mV (`signoff sim` of each bench at tt on the class-AB design with the new DACs). `make blocks` reads a mid-code error of 0 and a DNL of 0.0035 LSB at the worst. The fault `dac_msb_short` now draws the bit-3 magnitude group with 15 cells instead of 16 and reads a step error of 48.4 %.
+
+## 56. Trim in both modes
+
+The trim bench measures both modes in one session per sample, so each sample keeps one mismatch draw, and the trim routine returns four codes. In low-power mode each sample's own step departs from the nominal step by up to about 8 %, and the departure follows the sample's offset (0.58 mV to 0.68 mV over 12 samples against 0.652 mV nominal, `scr` linearity bench on the schematic before the degeneration was switched). A sample trimmed over nine codes on the nominal step then missed by up to 0.71 mV (3 of 30 samples above 0.5 mV). The low-power codes therefore get one correction pass: the routine takes the sample's step from the mid-code point and the first code's point and moves each code by the residual over that step. Normal mode keeps its one pass. In the run of 30 samples with the switched degeneration, the correction moved 3 of 60 low-power codes by one, and the worst first-pass residual of 0.498 mV became 0.344 mV.
+
+The routine writes its codes to files in the session folder, and the deck sources them by absolute path. ngspice's `source` looks for a missing relative file in the folders of the included files, and in one session it read an old codes file left from a refused sample.
+
+One set of codes does not hold 0.5 mV in both modes. Over 30 samples the offset in low-power mode with the normal-mode codes reached 2.48 mV, and in normal mode with the low-power codes 2.44 mV (run of note 54). Both figures are printed as stretch rows and stated in the datasheet.
+
+## 57. Model in both modes
+
+The model fit uses SciPy's `least_squares` (trust-region reflective, bounded) in place of the hand-written Levenberg-Marquardt loop. The Verilog-A model has the port `lp` and a second set of parameters, chosen by V(lp) against VDDA/2, which the model bench fits from the block benches run with lp high. The output-stage bench first fed the stage 25 uA summing currents in both modes, while the macro carries about 7 uA with lp high, and the stage fit missed by 10.2 % rms at `ss_cold`. It now uses 6.25 uA with lp high. At `ff_hot` with lp high the fit still missed by 11.9 % rms, because the class-AB control takes back part of the gate charge below a few kilohertz, so the stage fit has a term for that loop, which the model leaves out. With that term `cc` is the measured plateau from 100 kHz to 1 MHz, a few percent higher than before, and the model's UGF now lies below the transistors' at every point. The normal-mode agreement moved from 5 % to 9 % to between 9.5 % and 12.6 % (`signoff sim signoff/opamp_rrio.toml model --schematic` at the five corners), and the low-power agreement read 4.1 % to 6.1 %. The model's single node x cannot follow xp moving 1.3 times as far as xn at low frequency and 3.9 times at 8 MHz, which is where the remaining error was found.
+
+## 58. Mode change
+
+`benches/mode_change.sp` runs a follower at VDDA/4 and 3 VDDA/4 and switches `lp` and both trim codes on the same 10 ns edges, from 10000 to 01111 on both DACs, so that every bit toggles. The output settled within 1 mV in 0.43 us to 0.78 us after the change to low power and 0.24 us to 0.39 us after the change back (schematic, five corners), with excursions of up to 0.4 V during the change. The bench reads the tails through replicas as `no_latch` does and prints the smaller switch current over I_T and the tail current over 4 I_T at the end of each window.
+
+The planted fault `lp_switch_on_unit` draws the NMOS mirror's low-power switch in the source of the mirror unit instead of the half copy. With lp high the unit diode loses its path to VSSA, dn3 rises and every copy turns fully on, and `mode_change_tails` read 30.4 and 34.8 times its design value at tt and `ss_cold` on the schematic.
+
+## 59. Offset over temperature with the mode switches
+
+The first sign-off of the low-power design read `offset_over_temperature` at 2.128 mV at sample 21 (one of 30 above 2.0 mV) and `output_gm2` at 0.893 mS at `fs_hot`, against 1.88 mV and 0.905 mS before. Sample 21 trimmed to 0.10 mV at the VDDA end but drifted to 1.15 mV at -40 C and -2.13 mV at 125 C, with an untrimmed offset of -5.9 mV. The offset-budget bench run at -40 C, 27 C and 125 C (`signoff sim benches/offset_budget.toml offset_budget --corner tt --schematic --at temp=125`, and alike) showed the cause: the offset terms of the fold and top-mirror degeneration resistors, referred through the pair gm, grow by about 60 % from 27 C to 125 C and fall by about a third at -40 C, while every transistor term moves by 7 % or less, and a DAC step that is flat over temperature cannot follow them. The fold degeneration is now four cells of l = 52 um a side (two parallel pairs in series, the same 3 kOhm) and the top-mirror degeneration eight cells of l = 106 um a side (two series groups of four), four times the area of each. Over 30 samples on the schematic the spread of the 125 C drift at the VDDA end fell from 0.52 mV to 0.39 mV and at 0 V from 0.30 mV to 0.16 mV, and on the extracted core the worst offset over temperature read 1.33 mV (`signoff sim signoff/opamp_rrio.toml trim --corner tt` in scratch copies). The core grew from 85,132 um2 to 99,085 um2.
+
+`output_gm2` had fallen because the trim-reference copy of the set point was split into two halves of w = 0.7 um, one with a switch in its source, and the narrow devices and the switch took about 3 % of that share. The copy is again one device of w = 1.4 um, and in low-power mode a second diode on the trim-reference input halves its share. `output_op` then read 0.903 mS at `sf_hot` and 38.9 uA at tt, as before the mode switches.
+
+## 60. Sign-off of the low-power design
+
+`make signoff` ran both configurations at once in the working tree that became the commit of this note, and both ended with `SIGNOFF PASS`: `input_core` with DRC, LVS (100 devices), extraction, `core_gm_flatness` at 17.6 % (`ss_cold`) and both faults caught, `opamp_rrio` with 55 of 55 rows in 926 s and 5 of 5 faults in 226 s. It took 1152 s (19 min 12 s) on 8 cores. The rows closest to their limits are listed below.
+
+| Row | Figure | Where |
+|---|---|---|
+| `ugf_flatness` | 16.7 % | `fs_hot` |
+| `phase_margin` | 57.2 deg | `ff_hot` |
+| `dc_gain` | 76.2 dB | `ff_hot` |
+| `model_agreement` | 12.4 % | tt |
+| `ugf_flatness_lp` | 19.7 % | `ss_cold` |
+| `phase_margin_lp` | 57.6 deg | `ff_hot` |
+| `model_agreement_lp` | 14.5 % | `ff_hot` |
+| `offset_untrimmed_sigma_p` | 2.50 mV | tt, 30 samples |
+| `output_gm2` | 0.903 mS | `sf_hot` |
+| `output_cascode_margin` | 53.8 mV | `ff_hot` |
+| `output_stage_current` | 59.3 uA | tt |
+
+The supply current read 261 uA at tt (317 uA before, 400 uA allowed) and 83.9 uA in low-power mode, of which `idd_blocks` gives the bias 11.7 uA, the input core 32.4 uA, the input bias 5.1 uA, the trim reference 5.2 uA, the two DACs 2.0 uA and the output stage 27.5 uA in the same run. Without mismatch the nominal part drifts by -0.59 mV at the VDDA end from 27 C to 125 C in normal mode and by -0.14 mV in low-power mode, codes held, and the offset-drift budget item stays in `signoff/pending`. The UGF flatness aim of 15 % stays there with 16.7 %. The supply-current aim of 300 uA is met, and its pending item was removed.
