@@ -61,8 +61,7 @@ xmi   refp  dp3   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=40  l=2 ad=11.6 as=
 * kind, then holds the fold source and the top mirror just clear of triode,
 * because the output-branch cascodes must fit under the class-AB gates, which
 * sit near one threshold from their rails at ff_hot. In low-power mode each
-* resistor is four times longer, because at a quarter of the current the
-* V_Dsat of the fold source and top mirror falls only by about half.
+* resistor is four times longer, as the core's degeneration that it repeats.
 xmvn1 vcn   ibp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=2 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 2.5 uA
 xmvn2 vcn   vcn   nvb   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=9   l=1 ad=2.61  as=2.61  pd=18.58 ps=18.58  $ cascode replica at 20 uA density, mid of its 10 to 30 uA
 xmvn3 nvb   vcn   nvr   vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=2 ad=0.653 as=0.653 pd=5.08 ps=5.08  $ triode, fold source Vds V_Dsat + 0.1 V at ff_hot

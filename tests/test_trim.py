@@ -307,18 +307,21 @@ def test_implausible_sample_step_is_refused(trimmed, words):
         assert word in str(error.value)
 
 
+CORRECTED_SPICE = (
+    "* corrected low-power trim codes\n"
+    ".control\n"
+    "let code_n_lp = 5\n"
+    "let code_p_lp = 19\n"
+    "let step_n_lp_sample_mv = 0.61\n"
+    "let step_p_lp_sample_mv = 0.7\n"
+    ".endc\n"
+    ".end\n"
+)
+
+
 def test_spice_text_holds_corrected_codes():
     text = spice_text(Correction(5, 19, 0.61, 0.7), "corrected low-power trim codes")
-    assert text == (
-        "* corrected low-power trim codes\n"
-        ".control\n"
-        "let code_n_lp = 5\n"
-        "let code_p_lp = 19\n"
-        "let step_n_lp_sample_mv = 0.61\n"
-        "let step_p_lp_sample_mv = 0.7\n"
-        ".endc\n"
-        ".end\n"
-    )
+    assert text == CORRECTED_SPICE
 
 
 # ------------------------------------------------------------------------------
@@ -328,37 +331,29 @@ def test_spice_text_holds_corrected_codes():
 GOOD = {"vos_n_mv": 4.55, "vos_p_mv": -3.25, "step_n_mv": STEP, "step_p_mv": STEP}
 
 
-@pytest.mark.parametrize("name", sorted(GOOD))
-@pytest.mark.parametrize("value", [None, math.nan, math.inf, -math.inf, "4.55"])
-def test_missing_or_non_finite_value(name, value):
-    with pytest.raises(TrimError, match=name):
-        find_codes(**{**GOOD, name: value})
-
-
-@pytest.mark.parametrize("name", ["step_n_mv", "step_p_mv"])
-@pytest.mark.parametrize("step", [0.0, -0.0, 0.01, -0.049, 5.1, -20.0])
-def test_implausible_step(name, step):
-    with pytest.raises(TrimError, match=name):
-        find_codes(**{**GOOD, name: step})
-
-
 GOOD_BOTH = {**GOOD, "vos_n_lp_mv": 6.71, "vos_p_lp_mv": -1.82,
              "step_n_lp_mv": STEP_LP, "step_p_lp_mv": STEP}
 LOW_POWER = ("vos_n_lp_mv", "vos_p_lp_mv", "step_n_lp_mv", "step_p_lp_mv")
 
+# each routine with its valid inputs and the names it must check
+ROUTINES = [(find_codes, GOOD, name) for name in sorted(GOOD)] + \
+           [(find_all_codes, GOOD_BOTH, name) for name in LOW_POWER]
+STEP_ROUTINES = [(find_codes, GOOD, name) for name in ("step_n_mv", "step_p_mv")] + \
+                [(find_all_codes, GOOD_BOTH, name) for name in ("step_n_lp_mv", "step_p_lp_mv")]
 
-@pytest.mark.parametrize("name", LOW_POWER)
-@pytest.mark.parametrize("value", [None, math.nan, math.inf, -math.inf, "6.71", True])
-def test_missing_or_non_finite_low_power_value(name, value):
+
+@pytest.mark.parametrize("routine, good, name", ROUTINES)
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -math.inf, "4.55", True])
+def test_missing_or_non_finite_value(routine, good, name, value):
     with pytest.raises(TrimError, match=name):
-        find_all_codes(**{**GOOD_BOTH, name: value})
+        routine(**{**good, name: value})
 
 
-@pytest.mark.parametrize("name", ["step_n_lp_mv", "step_p_lp_mv"])
+@pytest.mark.parametrize("routine, good, name", STEP_ROUTINES)
 @pytest.mark.parametrize("step", [0.0, -0.0, 0.01, -0.049, 5.1, -20.0])
-def test_implausible_low_power_step(name, step):
+def test_implausible_step(routine, good, name, step):
     with pytest.raises(TrimError, match=name):
-        find_all_codes(**{**GOOD_BOTH, name: step})
+        routine(**{**good, name: step})
 
 
 def test_low_power_value_missing_from_call():
@@ -485,16 +480,7 @@ def test_cli_writes_corrected_codes(tmp_path):
     assert result.stderr == ""
     assert result.stdout == ("code_n_lp = 5\ncode_p_lp = 19\n"
                              "step_n_lp_sample_mv = 0.61\nstep_p_lp_sample_mv = 0.7\n")
-    assert spice.read_text() == (
-        "* corrected low-power trim codes\n"
-        ".control\n"
-        "let code_n_lp = 5\n"
-        "let code_p_lp = 19\n"
-        "let step_n_lp_sample_mv = 0.61\n"
-        "let step_p_lp_sample_mv = 0.7\n"
-        ".endc\n"
-        ".end\n"
-    )
+    assert spice.read_text() == CORRECTED_SPICE
 
 
 @pytest.mark.parametrize("measured, first_pass, words", [

@@ -98,7 +98,7 @@ make test
 
 `make` is the main job. On its first run it makes a Python environment in `build/venv` from `/usr/bin/python3`, so that an empty HOME does not matter, and installs the packages of `requirements.txt` (numpy, matplotlib, pytest and gdstk) from the package registry. It then builds the netlists, the layout and the model, runs every bench at tt through `signoff sim`, and prints the results table of each configuration, with each miss marked. `make test` is what CI runs. It runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `.ci/run` installs the Debian packages and checks for the tools, then calls `make test`.
 
-On a fresh clone of commit 38b9734 with an empty HOME on an 8-core machine, `make` set up `build/venv`, printed both tt tables with every row met and took 689 s (11 min 29 s). `.ci/run`, which calls `make test`, took 1454 s (24 min 14 s) on a clean clone of commit 4aba897, whose later commits change documents, comments and one row's description only.
+`.ci/run`, which calls `make test`, took 1200 s (20 min 0 s) on a clean clone of commit 602e29b with an empty HOME, with both configurations run at once. `make` on a fresh clone is recorded in design note 60.
 
 ## 3. Design
 
@@ -168,7 +168,7 @@ The planted faults, each a patch that `signoff` applies to a copy, are listed be
 | `lp_switch_on_unit` | `opamp_rrio` | the NMOS tail mirror's low-power switch drawn in the source of the mirror unit instead of its half copy, in the netlist and the layout | `mode_change_tails`, 18.9 x to 33.3 x at the five corners |
 | `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 76 % to 113 % at the five corners |
 
-In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (36 of 36 rows in 1195 s beside the two stretch rows, 4 of 4 faults caught in 245 s). `make test` now runs the two configurations at once, and the run took 24 min 1 s on an 8-core machine, beside the characterization runs of `doc/characterization.md` for about five of those minutes. The 181 Python tests pass. `.ci/run` on a clean clone of commit 4aba897, placed beside the shared folder so that the locked limits were compared, took 1454 s (24 min 14 s) with an empty HOME. It ran the 181 Python tests, ended with `SIGNOFF PASS` on both configurations (36 of 36 rows in 1234 s and 4 of 4 faults in 206 s for `opamp_rrio`), printed the pending list, and gave every figure of both configurations equal to the run above. `signoff/pending` holds seven items: the UGF flatness aim of 15 %, the supply current aim of 300 uA, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB rows at the crossings, which were not run, and the model records, which were not rerun.
+In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match of 100 devices, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (55 of 55 rows in 926 s beside the three stretch rows, 5 of 5 faults caught in 226 s). `make signoff` ran the two configurations at once and took 1152 s on an 8-core machine. `.ci/run` on a clean clone of commit 602e29b, placed beside the shared folder so that the locked limits were compared, took 1200 s (20 min 0 s) with an empty HOME. It ran the 403 Python tests, ended with `SIGNOFF PASS` on both configurations (55 of 55 rows in 965 s and 5 of 5 faults in 219 s for `opamp_rrio`), printed the pending list, and gave every one of the 428 figures of `opamp_rrio` equal to the run above. `signoff/pending` holds six items: the UGF flatness aim of 15 %, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB and low-power rows at the crossings, which were not run, and the tail of the model's trim record in normal mode.
 
 ## 5. Documents
 
