@@ -96,9 +96,9 @@ make
 make test
 ```
 
-`make` is the main job. On its first run it makes a Python environment in `build/venv` from `/usr/bin/python3`, so that an empty HOME does not matter, and installs the packages of `requirements.txt` (numpy, matplotlib, pytest and gdstk) from the package registry. It then builds the netlists, the layout and the model, runs every bench at tt through `signoff sim`, and prints the results table of each configuration, with each miss marked. `make test` is what CI runs. It runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `.ci/run` installs the Debian packages and checks for the tools, then calls `make test`.
+`make` is the main job. On its first run it makes a Python environment in `build/venv` from `/usr/bin/python3`, so that an empty HOME does not matter, and installs the packages of `requirements.txt` (numpy, SciPy, matplotlib, pytest and gdstk) from the package registry. It then builds the netlists, the layout and the model, runs every bench at tt through `signoff sim`, and prints the results table of each configuration, with each miss marked. `make test` is what CI runs. It runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `.ci/run` installs the Debian packages and checks for the tools, then calls `make test`.
 
-`.ci/run`, which calls `make test`, took 1200 s (20 min 0 s) on a clean clone of commit 602e29b with an empty HOME, with both configurations run at once. `make` on a fresh clone is recorded in design note 60.
+`.ci/run`, which calls `make test`, took 1200 s (20 min 0 s) on a clean clone of commit 602e29b with an empty HOME, with both configurations run at once. `make` on a fresh clone of commit de533bd with an empty HOME set up `build/venv`, printed both tt tables and took 466 s (7 min 46 s).
 
 ## 3. Design
 
@@ -135,7 +135,7 @@ Each pair's trim voltage follows (code - 15.5) x step. The trim routine in `trim
 
 ## 4. Verification
 
-`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and four planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit` and the circuit fault `mirror_one_to_one`. The model bench takes every parameter of `model/opamp_rrio.va` at each corner from block benches (the input core's gm over the common mode, the admittance at node x, the output stage and its compensation network), and compares the model's unity-gain frequency with the macro's loop on transistors, which feeds no parameter. `benches/pair_op.sp` reads each pair's gm/ID at half its tail current and the stage headroom from bench-side replicas, drawn as the layout's fingers, whose terminals follow the extracted core's nets, and `benches/output_op.sp` reads the output-branch cascodes the same way. `benches/output_op.sp`, `benches/drive.sp`, `benches/control_step.sp`, `benches/thd.sp` and the push-pull figure of `benches/follower.sp` hold the class-AB stage's rows. The low-power rows run the same benches with `at = {lp = 1}`, which sets the deck parameter that drives the pin. `benches/idd_blocks.sp` prints each block's own supply current, and `benches/mode_change.sp` switches `lp` and both codes on the same edges under a follower and reads the settling time and the tails. The trim bench measures both modes in one session per sample. Every bench that reads an operating point switches ngspice's transient fall-back off and checks the point, and every measure starts at a value that no result can take. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
+`signoff/opamp_rrio.toml` (kind models) holds the benches of `benches/`, the project's own rows and five planted faults, and includes `signoff/opamp_rrio.limits.toml`, an exact copy of the locked limits. Its `layout` key for `input_core` makes every bench simulate the core from its Magic extraction (capacitance only), with the other blocks from their schematics. `signoff/input_core.toml` (kind analog) checks the drawn core for DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/input_core.spice` and extraction, holds the row `core_gm_flatness` on the block alone, and plants the layout fault `mirror_copy_on_unit` and the circuit fault `mirror_one_to_one`. The model bench takes every parameter of `model/opamp_rrio.va` at each corner from block benches (the input core's gm over the common mode, the admittance at node x, the output stage and its compensation network), and compares the model's unity-gain frequency with the macro's loop on transistors, which feeds no parameter. `benches/pair_op.sp` reads each pair's gm/ID at half its tail current and the stage headroom from bench-side replicas, drawn as the layout's fingers, whose terminals follow the extracted core's nets, and `benches/output_op.sp` reads the output-branch cascodes the same way. `benches/output_op.sp`, `benches/drive.sp`, `benches/control_step.sp`, `benches/thd.sp` and the push-pull figure of `benches/follower.sp` hold the class-AB stage's rows. The low-power rows run the same benches with `at = {lp = 1}`, which sets the deck parameter that drives the pin. `benches/idd_blocks.sp` prints each block's own supply current, and `benches/mode_change.sp` switches `lp` and both codes on the same edges under a follower and reads the settling time and the tails. The trim bench measures both modes in one session per sample. Every bench that reads an operating point switches ngspice's transient fall-back off and checks the point, and every measure starts at a value that no result can take. Every row, cell and fault not met or not built stands in `signoff/pending`, which CI prints.
 
 `make` exits non-zero on a failure only after both tables have been printed. The make targets are listed below.
 
@@ -168,7 +168,7 @@ The planted faults, each a patch that `signoff` applies to a copy, are listed be
 | `lp_switch_on_unit` | `opamp_rrio` | the NMOS tail mirror's low-power switch drawn in the source of the mirror unit instead of its half copy, in the netlist and the layout | `mode_change_tails`, 18.9 x to 33.3 x at the five corners |
 | `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 76 % to 113 % at the five corners |
 
-In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match of 100 devices, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (55 of 55 rows in 926 s beside the three stretch rows, 5 of 5 faults caught in 226 s). `make signoff` ran the two configurations at once and took 1152 s on an 8-core machine. `.ci/run` on a clean clone of commit 602e29b, placed beside the shared folder so that the locked limits were compared, took 1200 s (20 min 0 s) with an empty HOME. It ran the 403 Python tests, ended with `SIGNOFF PASS` on both configurations (55 of 55 rows in 965 s and 5 of 5 faults in 219 s for `opamp_rrio`), printed the pending list, and gave every one of the 428 figures of `opamp_rrio` equal to the run above. `signoff/pending` holds six items: the UGF flatness aim of 15 %, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB and low-power rows at the crossings, which were not run, and the tail of the model's trim record in normal mode.
+In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match of 100 devices, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (55 of 55 rows in 926 s beside the three stretch rows, 5 of 5 faults caught in 226 s). `make signoff` ran the two configurations at once and took 1152 s on an 8-core machine. `.ci/run` on a clean clone of commit 602e29b, placed beside the shared folder so that the locked limits were compared, took 1200 s (20 min 0 s) with an empty HOME. It ran the 403 Python tests, ended with `SIGNOFF PASS` on both configurations (55 of 55 rows in 965 s and 5 of 5 faults in 219 s for `opamp_rrio`), printed the pending list, and gave every one of the 428 figures of `opamp_rrio` equal to the run above. `signoff/pending` holds eight items: the UGF flatness aim of 15 %, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB and low-power rows at the crossings, which were not run, the tail of the model's trim record in normal mode, the CMRR stretch aim (69.46 dB against 70 dB) and the two stretch rows of the offset with the other mode's codes.
 
 ## 5. Documents
 

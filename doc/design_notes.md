@@ -400,3 +400,7 @@ The first sign-off of the low-power design read `offset_over_temperature` at 2.1
 | `output_stage_current` | 59.3 uA | tt |
 
 The supply current read 261 uA at tt (317 uA before, 400 uA allowed) and 83.9 uA in low-power mode, of which `idd_blocks` gives the bias 11.7 uA, the input core 32.4 uA, the input bias 5.1 uA, the trim reference 5.2 uA, the two DACs 2.0 uA and the output stage 27.5 uA in the same run. Without mismatch the nominal part drifts by -0.59 mV at the VDDA end from 27 C to 125 C in normal mode and by -0.14 mV in low-power mode, codes held, and the offset-drift budget item stays in `signoff/pending`. The UGF flatness aim of 15 % stays there with 16.7 %. The supply-current aim of 300 uA is met, and its pending item was removed.
+
+`.ci/run` on a clean clone of commit 602e29b, beside the shared folder with the locked limits compared and an empty HOME, took 1200 s (20 min 0 s), within the 30 minutes set for the low-power design. Both configurations ended with `SIGNOFF PASS` (`opamp_rrio`: 55 of 55 rows in 965 s, 5 of 5 faults in 219 s; `input_core` with both faults in 260 s), and all 428 figures of `opamp_rrio` equalled the run above. `make test` runs the two configurations at once. The low-power `ac_cm` rows, the longest of the project's own, stand first among the project's rows of `signoff/opamp_rrio.toml`, after the locked rows, whose order the sign-off sets.
+
+`make` on a fresh clone of commit de533bd with an empty HOME set itself up, printed both tt tables and took 466 s. Every row was met at tt except three stretch rows, which gate nothing: `cmrr_trimmed` at 69.46 dB (sample 27), which also reads below its 70 dB aim in the sign-off run and stands in `signoff/pending`, and the two rows that print the offset with the other mode's codes.
