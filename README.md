@@ -98,7 +98,7 @@ make test
 
 `make` is the main job. On its first run it makes a Python environment in `build/venv` from `/usr/bin/python3`, so that an empty HOME does not matter, and installs the packages of `requirements.txt` (numpy, SciPy, matplotlib, pytest and gdstk) from the package registry. It then builds the netlists, the layout and the model, runs every bench at tt through `signoff sim`, and prints the results table of each configuration, with each miss marked. `make test` is what CI runs. It runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `.ci/run` installs the Debian packages and checks for the tools, then calls `make test`.
 
-`.ci/run`, which calls `make test`, took 1200 s (20 min 0 s) on a clean clone of commit 602e29b with an empty HOME, with both configurations run at once. `make` on a fresh clone of commit de533bd with an empty HOME set up `build/venv`, printed both tt tables and took 466 s (7 min 46 s).
+`.ci/run`, which calls `make test`, took 1085 s (18 min 5 s) on a clean clone of commit 4b571ff with an empty HOME, with both configurations run at once. `make` on a fresh clone of commit de533bd with an empty HOME set up `build/venv`, printed both tt tables and took 466 s (7 min 46 s).
 
 ## 3. Design
 
@@ -168,7 +168,7 @@ The planted faults, each a patch that `signoff` applies to a copy, are listed be
 | `lp_switch_on_unit` | `opamp_rrio` | the NMOS tail mirror's low-power switch drawn in the source of the mirror unit instead of its half copy, in the netlist and the layout | `mode_change_tails`, 18.9 x to 33.3 x at the five corners |
 | `model_miller_to_ground` | `opamp_rrio` | the model's Miller capacitor returned to ground | `model_agreement`, 76 % to 113 % at the five corners |
 
-In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match of 100 devices, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (55 of 55 rows in 926 s beside the three stretch rows, 5 of 5 faults caught in 226 s). `make signoff` ran the two configurations at once and took 1152 s on an 8-core machine. `.ci/run` on a clean clone of commit 602e29b, placed beside the shared folder so that the locked limits were compared, took 1200 s (20 min 0 s) with an empty HOME. It ran the 403 Python tests, ended with `SIGNOFF PASS` on both configurations (55 of 55 rows in 965 s and 5 of 5 faults in 219 s for `opamp_rrio`), printed the pending list, and gave every one of the 428 figures of `opamp_rrio` equal to the run above. `signoff/pending` holds eight items: the UGF flatness aim of 15 %, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB and low-power rows at the crossings, which were not run, the tail of the model's trim record in normal mode, the CMRR stretch aim (69.46 dB against 70 dB) and the two stretch rows of the offset with the other mode's codes.
+In that run `signoff run signoff/input_core.toml` ended with `SIGNOFF PASS` (zero DRC errors in both decks, an LVS match of 100 devices, extraction, `core_gm_flatness` met, both faults caught), and `signoff run signoff/opamp_rrio.toml` ended with `SIGNOFF PASS` (55 of 55 rows in 926 s beside the three stretch rows, 5 of 5 faults caught in 226 s). `make signoff` ran the two configurations at once and took 1152 s on an 8-core machine. `.ci/run` on a clean clone of commit 602e29b, placed beside the shared folder so that the locked limits were compared, took 1200 s (20 min 0 s) with an empty HOME. It ran the 403 Python tests, ended with `SIGNOFF PASS` on both configurations (55 of 55 rows in 965 s and 5 of 5 faults in 219 s for `opamp_rrio`), printed the pending list, and gave every one of the 428 figures of `opamp_rrio` equal to the run above. On a clean clone of commit 4b571ff, whose changes after 602e29b are the trim tests, one comment and documents, it took 1085 s (18 min 5 s) with 407 Python tests and the same verdicts and figures. `signoff/pending` holds eight items: the UGF flatness aim of 15 %, the offset drift budget at the VDDA end, the pair gm/ID and headroom rows at the crossings of `doc/crossings.md`, the class-AB and low-power rows at the crossings, which were not run, the tail of the model's trim record in normal mode, the CMRR stretch aim (69.46 dB against 70 dB) and the two stretch rows of the offset with the other mode's codes.
 
 ## 5. Documents
 

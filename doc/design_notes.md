@@ -404,3 +404,5 @@ The supply current read 261 uA at tt (317 uA before, 400 uA allowed) and 83.9 uA
 `.ci/run` on a clean clone of commit 602e29b, beside the shared folder with the locked limits compared and an empty HOME, took 1200 s (20 min 0 s), within the 30 minutes set for the low-power design. Both configurations ended with `SIGNOFF PASS` (`opamp_rrio`: 55 of 55 rows in 965 s, 5 of 5 faults in 219 s; `input_core` with both faults in 260 s), and all 428 figures of `opamp_rrio` equalled the run above. `make test` runs the two configurations at once. The low-power `ac_cm` rows, the longest of the project's own, stand first among the project's rows of `signoff/opamp_rrio.toml`, after the locked rows, whose order the sign-off sets.
 
 `make` on a fresh clone of commit de533bd with an empty HOME set itself up, printed both tt tables and took 466 s. Every row was met at tt except three stretch rows, which gate nothing: `cmrr_trimmed` at 69.46 dB (sample 27), which also reads below its 70 dB aim in the sign-off run and stands in `signoff/pending`, and the two rows that print the offset with the other mode's codes.
+
+The commits after 602e29b change the trim tests, one comment and documents. `.ci/run` on a clean clone of the last of them, 4b571ff, took 1085 s (18 min 5 s) with an empty HOME and the locked limits compared, ran the 407 Python tests, and ended with `SIGNOFF PASS` on both configurations (`opamp_rrio`: 55 of 55 rows in 903 s, 5 of 5 faults in 163 s) with the same figures.
