@@ -47,6 +47,10 @@ rsn   fb    inn   1k
 
 .control
 set num_threads=1
+
+* A failed operating point must fail here, not fall back to a transient one.
+optran 1 1 1 0 10u 0
+
 let vsup = @vdd[dc]
 tran 50n 20u
 

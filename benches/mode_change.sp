@@ -27,23 +27,7 @@ vt3   t3    0     pwl(0 0 {to_lp} 0 {to_lp+edge} {vdd} {to_normal} {vdd} {to_nor
 * ------------------------------------------------------------------------------
 * Replicas of the tails and mirror copies
 * ------------------------------------------------------------------------------
-* As in no_latch.sp, the extracted core's currents are read from bench-side
-* replicas whose terminals follow named core nets through unity VCVSs.
-ecdd  cvdda 0     vdda          0     1
-ecbn  cibn  0     xdut.ibn      0     1
-ecbp  cibp  0     xdut.ibp      0     1
-ecdn  cdn3  0     xdut.dn3      0     1
-ecdp  cdp3  0     xdut.dp3      0     1
-ecsn  csn   0     xdut.xcore.sn 0     1
-ecsp  csp   0     xdut.xcore.sp 0     1
-vtn   csn   dtn   0
-vmn   csn   dmn   0
-xrtn  dtn   cibn  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrmn  dmn   cdn3  0     0     sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vtp   csp   dtp   0
-vmp   csp   dmp   0
-xrtp  dtp   cibp  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrmp  dmp   cdp3  cvdda cvdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.include benches/tail_replicas.inc
 
 .control
 set num_threads=1
