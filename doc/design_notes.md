@@ -407,4 +407,4 @@ The supply current read 261 uA at tt (317 uA before, 400 uA allowed) and 83.9 uA
 
 The commits after 602e29b change the trim tests, one comment and documents. `.ci/run` on a clean clone of the last of them, 4b571ff, took 1085 s (18 min 5 s) with an empty HOME and the locked limits compared, ran the 407 Python tests, and ended with `SIGNOFF PASS` on both configurations (`opamp_rrio`: 55 of 55 rows in 903 s, 5 of 5 faults in 163 s) with the same figures.
 
-Commit ce98c62 moves the tail replicas of `no_latch` and `mode_change` into one include, `benches/tail_replicas.inc`, and guards the operating point of `idd_blocks` against the transient fall-back. Both benches read the same figures as before at every corner, and the five planted faults were caught with the same figures (`signoff sim` of the three benches and `signoff run signoff/opamp_rrio.toml --only faults` in the working tree; the latter was stopped by its time-out during its clean-copy run, after all five faults had ended). `.ci/run` on a clean clone of ce98c62 passed with `SIGNOFF PASS` on both configurations and the same 428 figures in 1635 s (27 min 15 s). Ngspice runs left from the stopped run shared the machine during its first minutes, and its row phase took 1300 s against 903 s to 965 s before.
+Commit ce98c62 moves the tail replicas of `no_latch` and `mode_change` into one include, `benches/tail_replicas.inc`, and guards the operating point of `idd_blocks` against the transient fall-back. Both benches read the same figures as before at every corner, and the five planted faults were caught with the same figures (`signoff sim` of the three benches and `signoff run signoff/opamp_rrio.toml --only faults` in the working tree; the latter was stopped by its time-out during its clean-copy run, after all five faults had ended). `.ci/run` on a clean clone of ce98c62 passed with `SIGNOFF PASS` on both configurations and the same 428 figures in 1635 s (27 min 15 s). Its row phase took 1300 s against 903 s to 965 s before. The run started as the time-out stopped the earlier sign-off run, and ngspice processes of that run left running are the likely cause, which was not checked while it ran.
