@@ -163,7 +163,7 @@ A follower at VDDA/4 and 3 VDDA/4 with `lp` and both code sets switched on the s
 Each pair is trimmed at its own end of the common-mode range in each mode, with the output held at VDDA/2 in the fixture of section 4. The register bank holds a pair of codes for each mode and drives the pair that belongs to the state of `lp`.
 
 1. Set all codes to 16 (10000).
-2. In each mode, measure the input offset with the common mode at 0 V (PMOS pair, `vos_p_mv`, `vos_p_lp_mv`) and at VDDA (NMOS pair, `vos_n_mv`, `vos_n_lp_mv`).
+2. In each mode, measure the input offset with the common mode at 0 V (PMOS pair, `vos_p_mv`, `vos_p_lp_mv`) and at VDDA (NMOS pair, `vos_n_mv`, `vos_n_lp_mv`). The offset is V(inp) - V(inn) that holds the output at VDDA/2, in mV, as the project's trim bench measures it; in that sense it rises with the code, and the steps of step 3 are positive. A follower's error, out - in, is its negative: enter it with its sign changed, or the routine moves each code the wrong way.
 3. Take the nominal step of each DAC in each mode from characterisation (0.652 mV and 0.658 mV in normal mode, 0.661 mV and 0.653 mV in low-power mode, at 27 C), or measure it as the offset change between codes 0 and 31 divided by 31.
 4. Run the trim routine, which returns four codes:
 
@@ -185,11 +185,11 @@ The offset with the other mode's codes is not trimmed: over the 30 samples it re
 
 ## 7. Application notes
 
-**Driving the ADC.** As a unity-gain follower into the 10 pF sampling load, a 1 V step settles to within 1 mV in 0.45 us at tt, and a step between 0.15 V and VDDA - 0.15 V in at most 0.86 us at the worst corner. Give the ADC an acquisition time of at least 1.5 us after a full-scale input change. When a discharged 5 pF sampling capacitor is connected to the follower's output through a transmission gate, the output is back within 1 mV of its settled value after 234 ns at VDDA/4, 163 ns at VDDA/2 and 143 ns at 3 VDDA/4 at tt, and after at most 258 ns at `ss_cold` and `ff_hot` (`doc/characterization.md`).
+**Driving the ADC.** As a unity-gain follower into the 10 pF sampling load, a 1 V step settles to within 1 mV in 0.45 us at tt, and a step between 0.15 V and VDDA - 0.15 V in at most 0.86 us at the worst corner. Give the ADC an acquisition time of at least 1.5 us after a full-scale input change. When a discharged 5 pF sampling capacitor is connected to the follower's output through a transmission gate, the output is back within 1 mV of its settled value after 291 ns at VDDA/4, 160 ns at VDDA/2 and 132 ns at 3 VDDA/4 at tt with `lp` low, and after 275, 328 and 315 ns with `lp` high (`make characterize` on the working tree of design note 60, characterization, section 8). At `ss_cold` and `ff_hot` the same fixture gave at most 258 ns, but on the class-AB design before the low-power mode (the corner run of characterization, section 4, on the working tree of design note 53); it has not been run at those corners on the present design.
 
 **Input range and drive.** The follower error stays below 0.9 mV for outputs from 0.2 V to VDDA - 0.2 V at every corner. The output reaches within 3 mV of ground and 4 mV of VDDA into the stated load, and it sources or sinks 1 mA within 131 mV of either rail at every corner. Into a short it delivers about 12.8 mA (sourcing) and 12.6 mA (sinking) at tt. The smaller of the two output currents stays at 77 % or more of its quiescent value over a full follower ramp, and the follower's distortion at 10 kHz, 0.3 V to VDDA - 0.3 V, is -70 dB.
 
-**Comparators.** The input offset after trim and its drift over temperature hold at both ends of the range, so a comparator threshold can be set anywhere from 0 V to VDDA.
+**Comparators.** The input offset after trim and the offset over temperature with the codes held are the figures of section 4 at the two ends of the range, where the trim acts: 0.372 mV and 1.33 mV over the 30 samples in normal mode, 0.323 mV and 0.878 mV in low-power mode. Inside the range the trim does not hold the offset to those figures: there the offset after trim moves by up to VDDA over the CMRR after trim, which is 69.5 dB at tt, 27 C and 3.3 V in the run of section 4 (row `cmrr_trimmed`, a stretch row listed as missed, worst at sample 27, measured in normal mode only), or about 1.1 mV. A comparator threshold set inside the range carries that error as well.
 
 **Supply.** The macro starts from a supply ramp of 1 ms from 0 V at every corner with its own bias start-up, and its trim reference starts with it. The quiescent current is 261 uA at tt, of which the output stage with its control draws 59 uA, and 83.9 uA in low-power mode. Its rejection of supply ripple is 98 dB at 100 Hz, 59 dB at 10 kHz, 39 dB at 100 kHz and 19 dB at 1 MHz in a follower at tt, and the input-referred noise is 143, 71 and 55 nV/sqrt(Hz) at 1, 10 and 100 kHz (estimates of the devices' noise from `.noise`).
 
