@@ -189,7 +189,7 @@ The offset with the other mode's codes is not trimmed: over the 30 samples it re
 
 **Input range and drive.** The follower error stays below 0.9 mV for outputs from 0.2 V to VDDA - 0.2 V at every corner. The output reaches within 3 mV of ground and 4 mV of VDDA into the stated load, and it sources or sinks 1 mA within 131 mV of either rail at every corner. Into a short it delivers about 12.8 mA (sourcing) and 12.6 mA (sinking) at tt. The smaller of the two output currents stays at 77 % or more of its quiescent value over a full follower ramp, and the follower's distortion at 10 kHz, 0.3 V to VDDA - 0.3 V, is -70 dB.
 
-**Comparators.** The input offset after trim and the offset over temperature with the codes held are the figures of section 4 at the two ends of the range, where the trim acts: 0.372 mV and 1.33 mV over the 30 samples in normal mode, 0.323 mV and 0.878 mV in low-power mode. Inside the range the trim does not hold the offset to those figures: there the offset after trim moves by up to VDDA over the CMRR after trim, which is 69.5 dB at tt, 27 C and 3.3 V in the run of section 4 (row `cmrr_trimmed`, a stretch row listed as missed, worst at sample 27, measured in normal mode only), or about 1.1 mV. A comparator threshold set inside the range carries that error as well.
+**Comparators.** The input offset after trim and the offset over temperature with the codes held are figures of the two ends of the range, where the trim acts (rows `offset_trimmed`, `offset_over_temperature` and their `_lp` rows in section 4). Inside the range the trim does not hold the offset to those figures: there the offset after trim moves by up to VDDA over the CMRR after trim, which is 69.5 dB at tt, 27 C and 3.3 V in the run of section 4 (row `cmrr_trimmed`, a stretch row listed as missed, worst at sample 27, measured in normal mode only), or about 1.1 mV. A comparator threshold set inside the range carries that error as well.
 
 **Supply.** The macro starts from a supply ramp of 1 ms from 0 V at every corner with its own bias start-up, and its trim reference starts with it. The quiescent current is 261 uA at tt, of which the output stage with its control draws 59 uA, and 83.9 uA in low-power mode. Its rejection of supply ripple is 98 dB at 100 Hz, 59 dB at 10 kHz, 39 dB at 100 kHz and 19 dB at 1 MHz in a follower at tt, and the input-referred noise is 143, 71 and 55 nV/sqrt(Hz) at 1, 10 and 100 kHz (estimates of the devices' noise from `.noise`).
 
